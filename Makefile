@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables signoff modulator pytest test clean
+
+all: tables
+
+# each script runs up to nproc ngspice processes (TABLE_JOBS overrides)
+tables:
+	$(PYTHON) tables/gmid.py
+	$(PYTHON) tables/delay.py
+
+# every configuration, whole; the verdict is the last line
+signoff: tables
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the main job: the whole modulator at the typical corner, both DC inputs
+modulator:
+	signoff sim signoff/anosdm.toml modulator_dc --corner typical --at dcin=-0.5,0.5
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	$(MAKE) pytest
+
+clean:
+	rm -rf build/tables build/signoff

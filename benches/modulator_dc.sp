@@ -1,0 +1,53 @@
+anosdm whole modulator, DC input, bitstream mean and supply current
+
+.include analog/anosdm_int1.spice
+.include analog/anosdm_int2.spice
+.include analog/anosdm.spice
+.param dcin=0.5
+.param per={1/5.12e6}
+
+* SUPPLY
+* 1 nH of bond wire and 0.5 ohm, 2 nF of decoupling on the board
+vsup vsup 0 {vdd}
+rsup vsup vs1 0.5
+lsup vs1 vdd 1n
+cdec vdd 0 2n
+
+* REFERENCES
+vrp vrp 0 1.2
+rrp vrp refp 10
+crp refp 0 1n
+vrn vrn 0 0.4
+rrn vrn refn 10
+crn refn 0 1n
+
+* INPUT AND CLOCK
+* full scale is the 0.8 V differential reference
+vip vip 0 {0.8 + 0.4*dcin}
+rip vip inp 50
+vin vin 0 {0.8 - 0.4*dcin}
+rin vin inn 50
+vclk vclk 0 pulse({vdd} 0 {per/2} 0.5n 0.5n {per/2-0.5n} {per})
+rclk vclk clk 50
+
+xdut vdd 0 inp inn refp refn clk dout anosdm
+cdout dout 0 50f
+
+* SWITCHED-CAPACITOR NODES AND LATCHES
+* Floating nodes start at the levels their refresh holds, and the quantizer's latch starts in a
+* defined state, so the operating point needs no transient fallback.
+.ic v(xdut.xint1.sump)=0.8 v(xdut.xint1.sumn)=0.8 v(xdut.xint1.xota.g9)=0.70 v(xdut.xint1.xota.g10)=0.70
++ v(xdut.xint1.xota.o1)=1.0 v(xdut.xint1.xota.o2)=1.0 v(xdut.xint1.xota.cms)=0.8
++ v(xdut.xint2.sump)=0.8 v(xdut.xint2.sumn)=0.8 v(xdut.xint2.xota.g9)=0.70 v(xdut.xint2.xota.g10)=0.70
++ v(xdut.xint2.xota.o1)=1.0 v(xdut.xint2.xota.o2)=1.0 v(xdut.xint2.xota.cms)=0.8
++ v(xdut.q)=0 v(xdut.qb)={vdd}
+
+.control
+set num_threads=1
+tran 0.5n 42.4u 0 1n
+meas tran idd_avg avg i(vsup) from=3.125u to=42.1875u
+let idd_ma = -1000*idd_avg
+echo "idd_ma = $&idd_ma"
+wrdata dout.txt v(dout)
+.endc
+.end

@@ -1,0 +1,80 @@
+# anosdm
+
+anosdm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on
+SKY130 (sky130A). It is the telemetry ADC of a power-management chip and converts a 40 kHz band at
+5.12 MHz sampling (OSR 64), with 72 dB SNDR as its main figure. It sits beside buck converters, so the
+circuits keep every bias, the common mode and the references independent of the supply.
+
+Every block is a hand-written SPICE subcircuit on the kit's devices (capacitors cap_mim_m3_1, the
+reference resistor res_high_po). Both integrators use a two-stage OTA with an all-NMOS signal path, a
+switched-capacitor level shift between the stages (the Feldman, Boser and Gray paper, section V),
+compensation at the first stage's cascode nodes and switched-capacitor common-mode feedback through a
+PMOS inversion pair.
+
+## Block diagram
+
+```
+             ph1/ph2 family                         ph2
+   clk --> [anosdm_clockgen] ------------+----------------+
+                                         |                |
+   inp/inn --> [anosdm_int1] --x1--> [anosdm_int2] --x2--> [anosdm_comparator] --q/qb--+
+   refp/refn     ^  Cs1, Cg, OTA1          ^  Cs2, Cd2, OTA2                            |
+                 |                         |                                            v
+                 +------ s1p/s1n (y1) -----+------ s2p/s2n (y) ------------- [anosdm_dacctl] --> dout
+                                 x2 --Cg--> int1 (resonator)
+   [anosdm_bias]: beta multiplier, cascoded mirrors (ib1, ib2), vbn2 replica, vb01 and vcm from refp/refn
+```
+
+The loop is x2[n] = x2[n-1] + b x1[n-1] - c y[n-1], y[n] = sign(x2[n]),
+x1[n] = x1[n-1] + a1 (u[n] - y[n-1]) - g x2[n], with a1 = 0.4, b = 0.625, c = 0.5, g = 1.44e-3, in units of
+the 0.8 V differential reference.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| inp, inn | input | differential input, common mode 0.8 V, full scale 0.8 V differential |
+| refp, refn | input | references, 1.2 V and 0.4 V |
+| clk | input | 5.12 MHz clock; ph1 while high, ph2 while low |
+| dout | output | bitstream, high for +1 |
+
+## Results
+
+Figures from the schematic (no block is drawn yet), typical corner (tt, 1.8 V, 27 C) unless named,
+from `signoff sim signoff/anosdm.toml BENCH --corner typical` runs on this tree; the CI run of
+`signoff run` prints the same rows at every corner.
+
+RESULTS_TABLE
+
+Rows marked open are on `signoff/pending` with their reasons. The real-number model, the spectrum
+analysis, the OTA1 layout, the planted faults and the datasheet are not built yet.
+
+## Set-up and use
+
+The project needs ngspice, the sky130A kit under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy,
+scipy and pytest, GNU make, and the sign-off command `signoff`. `signoff` judges every row of the
+specification; only a last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that
+failed is on `signoff/pending`.
+
+On a fresh machine:
+
+```
+make tables modulator     # sizing tables, then the whole modulator at the typical corner
+bash .ci/run              # installs the Python packages, builds, runs signoff on every configuration and the tests
+```
+
+`make test` is the test command that `.ci/run` calls: it builds the tables, runs `signoff run` on each
+configuration in `signoff/`, prints `signoff/pending` and runs the project's own tests with pytest.
+
+## Layout of the tree
+
+| Path | Content |
+|---|---|
+| analog/ | one subcircuit per block, and the parents anosdm_int1, anosdm_int2 and anosdm |
+| benches/ | ngspice testbenches, one per row group or block check |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tables/ | gm/ID and delay table generators (`make tables` writes build/tables) |
+| tools/ | measurement code used by the benches |
+| tests/ | tests of the measurement and table code |
+| doc/ | design review and notes on each design failure |
