@@ -76,7 +76,6 @@ xintb2 vdd 0 yb1p yb1n refp refn vcmb zb2p zb2n pb1 pb1b pb1d pb1db pb2 pb2b pb2
 
 .control
 set num_threads=1
-option reltol=1e-5 abstol=1e-13 vntol=1e-7
 tran 0.1n 3.2u 0 0.2n
 let x1 = v(x1p) - v(x1n)
 let half = 0.5*v(vdd)

@@ -44,6 +44,8 @@ cdout dout 0 50f
 
 .control
 set num_threads=1
+* a DC mean needs no tighter tolerance than the default, and 1e-4 triples the run time
+option reltol=1e-3
 tran 0.5n 42.4u 0 1n
 meas tran idd_avg avg i(vsup) from=3.125u to=42.1875u
 let idd_ma = -1000*idd_avg
