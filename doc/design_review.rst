@@ -22,7 +22,9 @@ and which run now covers it. Runs named here are benches of ``signoff/anosdm.tom
      - Cg shares the top-plate node of Cs1 on the same side, is reset to vcm in ph1 and has its bottom plate
        on x2 in ph2, which subtracts.
      - ``int1_settle`` holds x2 at +0.4 V and -0.4 V differential with the input at the DAC level and prints
-       the step of x1 per cycle (``resonator_step_mv``), ``g_measured`` and ``g_schematic``.
+       the step of x1 per cycle (``resonator_step_mv``), ``g_measured`` and ``g_schematic``. The sign is
+       right; the size does not match the capacitors yet, because each instance still drifts by more than
+       the step (see the note on the resonator step measurement).
    * - R2
      - CMFB sense node driving the PMOS device that feeds the input devices closes a positive loop, and the
        output common mode latches to a rail at power-up.
@@ -37,7 +39,7 @@ and which run now covers it. Runs named here are benches of ``signoff/anosdm.tom
      - serious
      - x1 scaled by 0.8 (a1 = 0.4, Ci1 = 2.5 pF, b = 0.625, c = 0.5, Cd2 added), OTA1 sized for a fast loop
        with 70 to 80 degrees of margin.
-     - ``int1_settling`` at every corner (pending where missed).
+     - ``int1_settling`` at every corner; 26.7 ns at typical, open at slow_cold where OTA1 latches.
    * - R4
      - An input pair sized for a small summing node has twice the 1/f budget at 105 C.
      - serious

@@ -45,7 +45,24 @@ Figures from the schematic (no block is drawn yet), typical corner (tt, 1.8 V, 2
 from `signoff sim signoff/anosdm.toml BENCH --corner typical` runs on this tree; the CI run of
 `signoff run` prints the same rows at every corner.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Source | State |
+|---|---|---|---|---|---|
+| dc_mean_typical, mean error at +0.5 | at most 0.02 | 0.000 | typical | schematic | met |
+| supply_current | at most 1.0 mA | 0.673 mA | typical, dcin +0.5 | schematic | met |
+| ota1_dc_gain | at least 62 dB | 95.5 / 94.1 / -126.9 dB | typical / fast_hot / slow_cold | schematic | open at slow_cold |
+| ota1_phase_margin | at least 55 deg | 78.1 / 76.4 deg, none at slow_cold | typical / fast_hot | schematic | open at slow_cold |
+| ota1_cm_phase_margin | at least 45 deg | 76.3 / 81.0 deg, none at slow_cold | typical / fast_hot | schematic | open at slow_cold |
+| int1_settling | at most 60 ns | 26.7 ns, none at slow_cold | typical | schematic | open at slow_cold |
+| ota2_phase_margin | at least 55 deg | 82.9 / 83.5 / 82.2 deg | typical / slow_cold / fast_hot | schematic | met |
+| ota2_cm_phase_margin | at least 45 deg | 85.8 / 83.5 / 86.1 deg | typical / slow_cold / fast_hot | schematic | met |
+| bias_supply | at most 2% | 0.41 / 0.46 / 1.00% | typical / slow_cold / fast_hot | schematic | met |
+| bias_startup, 1 us ramp | at most 10 us | 0.60 / 0.81 / 0.22 us | typical / slow_cold / fast_hot | schematic | met |
+| input_noise (stretch) | at most 40 uV | 81 uV, an estimate from .noise | typical | schematic | missed |
+| input_offset (stretch) | reported | +-4.5 mV (3 sigma of 16 samples) | typical | schematic | reported |
+| model_sndr, model_agreement | 72 dB, 0.02 | not built | | model | open |
+
+The whole modulator at slow_cold and fast_hot, the mismatch samples and the DC input of -0.5 are run by
+`signoff run` in CI; their figures are in build/signoff/anosdm/report.json of that run.
 
 Rows marked open are on `signoff/pending` with their reasons. The real-number model, the spectrum
 analysis, the OTA1 layout, the planted faults and the datasheet are not built yet.
