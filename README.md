@@ -47,7 +47,9 @@ from `signoff sim signoff/anosdm.toml BENCH --corner typical` runs on this tree;
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
-| dc_mean_typical, mean error at +0.5 | at most 0.02 | 0.000 | typical | schematic | met |
+| dc_mean_typical | at most 0.02 | 0.000 at -0.5 and +0.5 | typical | schematic | met |
+| dc_mean | at most 0.02 | 0.31, 0.37 / 0.06, 0.05 (-0.5, +0.5) | slow_cold / fast_hot | schematic | open |
+| dc_mean_mismatch | at most 0.02 | 0.000 to 0.020 over 4 samples | typical | schematic | met, no margin |
 | supply_current | at most 1.0 mA | 0.673 mA | typical, dcin +0.5 | schematic | met |
 | ota1_dc_gain | at least 62 dB | 95.5 / 94.1 / -126.9 dB | typical / fast_hot / slow_cold | schematic | open at slow_cold |
 | ota1_phase_margin | at least 55 deg | 78.1 / 76.4 deg, none at slow_cold | typical / fast_hot | schematic | open at slow_cold |
@@ -61,8 +63,8 @@ from `signoff sim signoff/anosdm.toml BENCH --corner typical` runs on this tree;
 | input_offset (stretch) | reported | +-4.5 mV (3 sigma of 16 samples) | typical | schematic | reported |
 | model_sndr, model_agreement | 72 dB, 0.02 | not built | | model | open |
 
-The whole modulator at slow_cold and fast_hot, the mismatch samples and the DC input of -0.5 are run by
-`signoff run` in CI; their figures are in build/signoff/anosdm/report.json of that run.
+The whole-modulator figures at slow_cold and fast_hot and of the mismatch samples come from one
+`signoff run` of `.ci/run` on a clean clone; the run had not printed its verdict when these were read.
 
 Rows marked open are on `signoff/pending` with their reasons. The real-number model, the spectrum
 analysis, the OTA1 layout, the planted faults and the datasheet are not built yet.
