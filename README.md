@@ -41,30 +41,29 @@ the 0.8 V differential reference.
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), typical corner (tt, 1.8 V, 27 C) unless named,
-from `signoff sim signoff/anosdm.toml BENCH --corner typical` runs on this tree; the CI run of
-`signoff run` prints the same rows at every corner.
+Every figure below is from the schematic (no block is drawn yet) and from one run: `.ci/run` on a clean
+clone of commit da50991 (2026-12-22, 18 min wall, 117 CPU-min), which ended SIGNOFF OPEN on both
+configurations. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot
+(ff, 1.98 V, 105 C).
 
 | Row | Limit | Figure | Corner | Source | State |
 |---|---|---|---|---|---|
-| dc_mean_typical | at most 0.02 | 0.000 at -0.5 and +0.5 | typical | schematic | met |
+| dc_mean_typical | at most 0.02 | 0.00 at -0.5 and +0.5 | typical | schematic | met |
 | dc_mean | at most 0.02 | 0.31, 0.37 / 0.06, 0.05 (-0.5, +0.5) | slow_cold / fast_hot | schematic | open |
-| dc_mean_mismatch | at most 0.02 | 0.000 to 0.020 over 4 samples | typical | schematic | met, no margin |
-| supply_current | at most 1.0 mA | 0.673 mA | typical, dcin +0.5 | schematic | met |
-| ota1_dc_gain | at least 62 dB | 95.5 / 94.1 / -126.9 dB | typical / fast_hot / slow_cold | schematic | open at slow_cold |
+| dc_mean_mismatch | at most 0.02 | 0.00 to 0.02 over 4 samples | typical | schematic | met, no margin |
+| supply_current | at most 1.0 mA | 0.673 mA | typical | schematic | met |
+| ota1_dc_gain | at least 62 dB | 95.5 / 94.2 / -126.9 dB | typical / fast_hot / slow_cold | schematic | open at slow_cold |
 | ota1_phase_margin | at least 55 deg | 78.1 / 76.4 deg, none at slow_cold | typical / fast_hot | schematic | open at slow_cold |
 | ota1_cm_phase_margin | at least 45 deg | 76.3 / 81.0 deg, none at slow_cold | typical / fast_hot | schematic | open at slow_cold |
-| int1_settling | at most 60 ns | 26.7 ns, none at slow_cold | typical | schematic | open at slow_cold |
+| int1_settling | at most 60 ns | 24.6 / 80.5 ns, none at slow_cold | typical / fast_hot | schematic | open |
 | ota2_phase_margin | at least 55 deg | 82.9 / 83.5 / 82.2 deg | typical / slow_cold / fast_hot | schematic | met |
 | ota2_cm_phase_margin | at least 45 deg | 85.8 / 83.5 / 86.1 deg | typical / slow_cold / fast_hot | schematic | met |
 | bias_supply | at most 2% | 0.41 / 0.46 / 1.00% | typical / slow_cold / fast_hot | schematic | met |
 | bias_startup, 1 us ramp | at most 10 us | 0.60 / 0.81 / 0.22 us | typical / slow_cold / fast_hot | schematic | met |
-| input_noise (stretch) | at most 40 uV | 81 uV, an estimate from .noise | typical | schematic | missed |
-| input_offset (stretch) | reported | +-4.5 mV (3 sigma of 16 samples) | typical | schematic | reported |
+| input_noise (stretch) | at most 40 uV | 81 / 8851 / 88 uV, estimates from .noise | typical / slow_cold / fast_hot | schematic | missed |
+| input_offset (stretch) | reported | -4.5 to +5.8 mV (mean +- 3 sigma of 16 samples) | typical | schematic | reported |
+| ota1_dc_gain, extracted (ota1 configuration) | at least 62 dB | not drawn yet | | | open |
 | model_sndr, model_agreement | 72 dB, 0.02 | not built | | model | open |
-
-The whole-modulator figures at slow_cold and fast_hot and of the mismatch samples come from one
-`signoff run` of `.ci/run` on a clean clone; the run had not printed its verdict when these were read.
 
 Rows marked open are on `signoff/pending` with their reasons. The real-number model, the spectrum
 analysis, the OTA1 layout, the planted faults and the datasheet are not built yet.
@@ -92,7 +91,7 @@ configuration in `signoff/`, prints `signoff/pending` and runs the project's own
 |---|---|
 | analog/ | one subcircuit per block, and the parents anosdm_int1, anosdm_int2 and anosdm |
 | benches/ | ngspice testbenches, one per row group or block check |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (anosdm.toml of kind models for the whole design, ota1.toml of kind analog for the drawn first OTA), their locked limits and the pending list |
 | tables/ | gm/ID and delay table generators (`make tables` writes build/tables) |
 | tools/ | measurement code used by the benches |
 | tests/ | tests of the measurement and table code |
