@@ -39,7 +39,8 @@ and which run now covers it. Runs named here are benches of ``signoff/anosdm.tom
      - serious
      - x1 scaled by 0.8 (a1 = 0.4, Ci1 = 2.5 pF, b = 0.625, c = 0.5, Cd2 added), OTA1 sized for a fast loop
        with 70 to 80 degrees of margin.
-     - ``int1_settling`` at every corner; 26.7 ns at typical, open at slow_cold where OTA1 latches.
+     - ``int1_settling`` at every corner; 24.6 ns at typical and 80.5 ns at fast_hot in the clean-clone
+       CI run of commit da50991, no value at slow_cold where OTA1 latches (pending).
    * - R4
      - An input pair sized for a small summing node has twice the 1/f budget at 105 C.
      - serious
