@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables signoff modulator pytest test clean crossings layout
+.PHONY: all tables signoff modulator model pytest test clean crossings layout datasheet
 
 all: tables
 
@@ -21,6 +21,10 @@ signoff: tables layout
 # the main job: the whole modulator at the typical corner, both DC inputs
 modulator:
 	signoff sim signoff/anosdm.toml modulator_dc --corner typical --at dcin=-0.5,0.5
+
+# the real-number model, fitted from its own block runs at the typical corner
+model: layout
+	signoff sim signoff/anosdm.toml model --corner typical
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges, two runs at a time
 crossings:

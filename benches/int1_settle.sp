@@ -4,36 +4,38 @@ anosdm_int1 settling loaded by anosdm_int2, and the coefficients a1, b and c
 .include analog/anosdm_int2.spice
 .param per={1/5.12e6}
 
-* SUPPLY AND REFERENCES
-vsup vsup 0 {vdd}
-rsup vsup vs1 0.5
-lsup vs1 vdd 1n
-cdec vdd 0 2n
-vrp vrp 0 1.2
-rrp vrp refp 10
-crp refp 0 1n
-vrn vrn 0 0.4
-rrn vrn refn 10
-crn refn 0 1n
-vclk vclk 0 pulse({vdd} 0 {per/2} 0.5n 0.5n {per/2-0.5n} {per})
-rclk vclk clk 50
+* DECISION
+* y is held at -1 in every case. Each case has its own supply, references and clock, as one
+* integrator has in the modulator, so no case loads another's references.
 vq q 0 0
 vqb qb 0 {vdd}
 
 * CASE A, STEP OF 1.5 FULL SCALE
-* y is held at -1. x1 starts at -0.8 full scale, where b x1 - c y = 0 holds x2 still, and the input
+* x1 starts at -0.8 full scale, where b x1 - c y = 0 holds x2 still, and the input
 * sits at the DAC level, so nothing moves until the input steps to +0.5 in ph1 of cycle 6.
+vsupa vsupa 0 {vdd}
+rsupa vsupa vs1a 0.5
+lsupa vs1a vdda 1n
+cdeca vdda 0 2n
+vrpa vrpa 0 1.2
+rrpa vrpa refpa 10
+crpa refpa 0 1n
+vrna vrna 0 0.4
+rrna vrna refna 10
+crna refna 0 1n
+vclka vclka 0 pulse({vdd} 0 {per/2} 0.5n 0.5n {per/2-0.5n} {per})
+rclka vclka clka 50
 vipa vipa 0 pwl(0 0.4 {6*per+5n} 0.4 {6*per+6n} 1.0)
 ripa vipa inpa 50
 vina vina 0 pwl(0 1.2 {6*per+5n} 1.2 {6*per+6n} 0.6)
 rina vina inna 50
-xbiasa vdd 0 refp refn vcma ib1a ib2a vbn2a vb01a vcla vcia anosdm_bias
-xclka vdd 0 clk pa1 pa1b pa1d pa1db pa2 pa2b pa2d pa2db anosdm_clockgen
-xdaca vdd 0 q qb pa1 pa1d pa2d sa1p sa1pb sa1n sa1nb sa2p sa2pb sa2n sa2nb douta anosdm_dacctl
+xbiasa vdda 0 refpa refna vcma ib1a ib2a vbn2a vb01a vcla vcia anosdm_bias
+xclka vdda 0 clka pa1 pa1b pa1d pa1db pa2 pa2b pa2d pa2db anosdm_clockgen
+xdaca vdda 0 q qb pa1 pa1d pa2d sa1p sa1pb sa1n sa1nb sa2p sa2pb sa2n sa2nb douta anosdm_dacctl
 cdouta douta 0 20f
-xint1a vdd 0 inpa inna refp refn vcma x2ap x2an x1ap x1an pa1 pa1b pa1d pa1db pa2 pa2b pa2d pa2db
+xint1a vdda 0 inpa inna refpa refna vcma x2ap x2an x1ap x1an pa1 pa1b pa1d pa1db pa2 pa2b pa2d pa2db
 + sa1p sa1pb sa1n sa1nb ib1a vbn2a vb01a vcla vcia anosdm_int1
-xint2a vdd 0 x1ap x1an refp refn vcma x2ap x2an pa1 pa1b pa1d pa1db pa2 pa2b pa2d pa2db
+xint2a vdda 0 x1ap x1an refpa refna vcma x2ap x2an pa1 pa1b pa1d pa1db pa2 pa2b pa2d pa2db
 + sa2p sa2pb sa2n sa2nb ib2a vbn2a vb01a vcla anosdm_int2
 cx2ap x2ap 0 80f
 cx2an x2an 0 80f
@@ -41,34 +43,58 @@ cx2an x2an 0 80f
 * CASE B, DAC STEP OF THE SECOND INTEGRATOR
 * x1 starts at zero with the input at the DAC level, so x2 moves by c only; it is read over cycle 2,
 * after the first cycle has started the clocks
+vsupb vsupb 0 {vdd}
+rsupb vsupb vs1b 0.5
+lsupb vs1b vddb 1n
+cdecb vddb 0 2n
+vrpb vrpb 0 1.2
+rrpb vrpb refpb 10
+crpb refpb 0 1n
+vrnb vrnb 0 0.4
+rrnb vrnb refnb 10
+crnb refnb 0 1n
+vclkb vclkb 0 pulse({vdd} 0 {per/2} 0.5n 0.5n {per/2-0.5n} {per})
+rclkb vclkb clkb 50
 vipb vipb 0 0.4
 ripb vipb inpb 50
 vinb vinb 0 1.2
 rinb vinb innb 50
-xbiasb vdd 0 refp refn vcmb ib1b ib2b vbn2b vb01b vclb vcib anosdm_bias
-xclkb vdd 0 clk pb1 pb1b pb1d pb1db pb2 pb2b pb2d pb2db anosdm_clockgen
-xdacb vdd 0 q qb pb1 pb1d pb2d sb1p sb1pb sb1n sb1nb sb2p sb2pb sb2n sb2nb doutb anosdm_dacctl
+xbiasb vddb 0 refpb refnb vcmb ib1b ib2b vbn2b vb01b vclb vcib anosdm_bias
+xclkb vddb 0 clkb pb1 pb1b pb1d pb1db pb2 pb2b pb2d pb2db anosdm_clockgen
+xdacb vddb 0 q qb pb1 pb1d pb2d sb1p sb1pb sb1n sb1nb sb2p sb2pb sb2n sb2nb doutb anosdm_dacctl
 cdoutb doutb 0 20f
-xint1b vdd 0 inpb innb refp refn vcmb x2bp x2bn x1bp x1bn pb1 pb1b pb1d pb1db pb2 pb2b pb2d pb2db
+xint1b vddb 0 inpb innb refpb refnb vcmb x2bp x2bn x1bp x1bn pb1 pb1b pb1d pb1db pb2 pb2b pb2d pb2db
 + sb1p sb1pb sb1n sb1nb ib1b vbn2b vb01b vclb vcib anosdm_int1
-xint2b vdd 0 x1bp x1bn refp refn vcmb x2bp x2bn pb1 pb1b pb1d pb1db pb2 pb2b pb2d pb2db
+xint2b vddb 0 x1bp x1bn refpb refnb vcmb x2bp x2bn pb1 pb1b pb1d pb1db pb2 pb2b pb2d pb2db
 + sb2p sb2pb sb2n sb2nb ib2b vbn2b vb01b vclb anosdm_int2
 cx2bp x2bp 0 80f
 cx2bn x2bn 0 80f
 
 * CASE C, LARGEST SWING
 * x1 starts at +0.26 V and the input steps to +1 against y = -1, so x1 ends near +0.45 V per side
+vsupc vsupc 0 {vdd}
+rsupc vsupc vs1c 0.5
+lsupc vs1c vddc 1n
+cdecc vddc 0 2n
+vrpc vrpc 0 1.2
+rrpc vrpc refpc 10
+crpc refpc 0 1n
+vrnc vrnc 0 0.4
+rrnc vrnc refnc 10
+crnc refnc 0 1n
+vclkc vclkc 0 pulse({vdd} 0 {per/2} 0.5n 0.5n {per/2-0.5n} {per})
+rclkc vclkc clkc 50
 vipc vipc 0 pwl(0 0.4 {6*per+5n} 0.4 {6*per+6n} 1.2)
 ripc vipc inpc 50
 vinc vinc 0 pwl(0 1.2 {6*per+5n} 1.2 {6*per+6n} 0.4)
 rinc vinc innc 50
-xbiasc vdd 0 refp refn vcmc ib1c ib2c vbn2c vb01c vclc vcic anosdm_bias
-xclkc vdd 0 clk pc1 pc1b pc1d pc1db pc2 pc2b pc2d pc2db anosdm_clockgen
-xdacc vdd 0 q qb pc1 pc1d pc2d sc1p sc1pb sc1n sc1nb sc2p sc2pb sc2n sc2nb doutc anosdm_dacctl
+xbiasc vddc 0 refpc refnc vcmc ib1c ib2c vbn2c vb01c vclc vcic anosdm_bias
+xclkc vddc 0 clkc pc1 pc1b pc1d pc1db pc2 pc2b pc2d pc2db anosdm_clockgen
+xdacc vddc 0 q qb pc1 pc1d pc2d sc1p sc1pb sc1n sc1nb sc2p sc2pb sc2n sc2nb doutc anosdm_dacctl
 cdoutc doutc 0 20f
-xint1c vdd 0 inpc innc refp refn vcmc x2cp x2cn x1cp x1cn pc1 pc1b pc1d pc1db pc2 pc2b pc2d pc2db
+xint1c vddc 0 inpc innc refpc refnc vcmc x2cp x2cn x1cp x1cn pc1 pc1b pc1d pc1db pc2 pc2b pc2d pc2db
 + sc1p sc1pb sc1n sc1nb ib1c vbn2c vb01c vclc vcic anosdm_int1
-xint2c vdd 0 x1cp x1cn refp refn vcmc x2cp x2cn pc1 pc1b pc1d pc1db pc2 pc2b pc2d pc2db
+xint2c vddc 0 x1cp x1cn refpc refnc vcmc x2cp x2cn pc1 pc1b pc1d pc1db pc2 pc2b pc2d pc2db
 + sc2p sc2pb sc2n sc2nb ib2c vbn2c vb01c vclc anosdm_int2
 cx2cp x2cp 0 80f
 cx2cn x2cn 0 80f
@@ -90,10 +116,10 @@ rdw dw 0 {sw_cap_mim_dw*1e12}
 
 .control
 set num_threads=1
-save v(x1ap) v(x1an) v(x2ap) v(x2an) v(x1bp) v(x1bn) v(x2bp) v(x2bn) v(x1cp) v(x1cn) v(pa2) v(vdd)
+save v(x1ap) v(x1an) v(x2ap) v(x2an) v(x1bp) v(x1bn) v(x2bp) v(x2bn) v(x1cp) v(x1cn) v(pa2) v(vdda)
 tran 0.1n 1.6u 0 0.2n
 let per = 195.3125e-9
-let half = 0.5*v(vdd)
+let half = 0.5*v(vdda)
 let x1a = v(x1ap) - v(x1an)
 let x2a = v(x2ap) - v(x2an)
 let x2b = v(x2bp) - v(x2bn)

@@ -69,7 +69,8 @@ rdw dw 0 {sw_cap_mim_dw*1e12}
 .control
 set num_threads=1
 save v(x1ap) v(x1an) v(x1bp) v(x1bn) v(zap) v(zan) v(zbp) v(zbn) v(pa2) v(vdd)
-tran 0.1n 3.2u 0 0.2n
+* g is read from settled states, so a 1 ns step limit gives the same g as 0.2 ns at a third less CPU
+tran 0.1n 3.2u 0 1n
 let per = 195.3125e-9
 let half = 0.5*v(vdd)
 let ya = v(x1ap) - v(x1an)

@@ -89,8 +89,9 @@ real-number model, the spectrum analysis, the model-moving fault and the datashe
 ## Set-up and use
 
 The project needs ngspice, the sky130A kit under `PDK_ROOT` (default /opt/pdk), Python 3 with numpy,
-scipy, pytest and gdstk, Magic, netgen and KLayout for the drawn OTA's checks, GNU make, and the sign-off
-command `signoff`. `signoff` judges every row of the
+scipy, pytest and gdstk, Icarus Verilog (iverilog and vvp) for the real-number model, Magic, netgen and
+KLayout for the drawn OTA's checks, GNU make, and the sign-off command `signoff`. `make datasheet`
+also needs matplotlib. `signoff` judges every row of the
 specification; only a last line SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that
 failed is on `signoff/pending`.
 
@@ -115,7 +116,9 @@ specification's ranges, outside CI, and writes doc/crossings.md.
 | signoff/ | the configurations (anosdm.toml of kind models for the whole design, ota1.toml of kind analog for the drawn first OTA), their locked limits and the pending list |
 | layout/ | the gdstk script of the drawn first OTA (`make layout` writes build/gds/anosdm_ota1.gds, never committed) and the generator of its picture |
 | tables/ | gm/ID and delay table generators (`make tables` writes build/tables) |
-| tools/ | measurement code used by the benches |
-| tests/ | tests of the measurement, loop-gain, noise-referral, crossings and table code; planted faults in tests/faults |
+| model/ | the real-number SystemVerilog model of the modulator and its testbench, run in Icarus |
+| analysis/ | Python package that takes a bitstream to its spectrum, SNDR and largest in-band spur |
+| tools/ | measurement code used by the benches, and the datasheet's plot generator |
+| tests/ | tests of the measurement, loop-gain, noise-referral, crossings, table, analysis and model code; planted faults in tests/faults |
 | crossings/ | the configuration of the crossing corners, run outside CI by `make crossings` |
-| doc/ | design review, the changes to the plan after the first cut, the crossings report and notes on each design failure |
+| doc/ | the datasheet and its plots, design review, the changes to the plan after the first cut, the crossings report and notes on each design failure |
