@@ -3,12 +3,12 @@
 
 import cmath
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
-from loopgain import ROOT, BenchError, HeldPair, Setup, printed_values, run_ngspice
+import command
+from loopgain import REFERENCES, ROOT, BenchError, HeldPair, Setup, printed_values, run_ngspice
 
 sys.path.insert(0, str(ROOT / 'tools'))
 from noise_referral import read_figures, referral  # noqa: E402
@@ -126,13 +126,7 @@ class SupplyPair(HeldPair):
             'lsup vs1 vdd 1n',
             'cdec vdd 0 2n',
             '',
-            '* REFERENCES',
-            'vrp vrp 0 1.2',
-            'rrp vrp refp 10',
-            'crp refp 0 1n',
-            'vrn vrn 0 0.4',
-            'rrn vrn refn 10',
-            'crn refn 0 1n',
+        ] + ['* REFERENCES'] + REFERENCES + [
             '',
             '* BIAS',
             'xbias vdd 0 refp refn vcm ib1 ib2 vbn2 vb01 vcl vci anosdm_bias',
@@ -245,27 +239,6 @@ def fit(header, netlist, folder):
     return figures
 
 
-def main():
-    try:
-        header = os.environ['SIGNOFF_HEADER']
-        netlist = os.environ['SIGNOFF_NETLIST']
-        folder = os.environ['SIGNOFF_DIR']
-    except KeyError as missing:
-        print(f'{missing.args[0]} is not set; run this bench through signoff', file=sys.stderr)
-        return 2
-    try:
-        figures = fit(header, netlist, folder)
-    except (BenchError, OSError, ValueError) as error:
-        print(f'fit_smallsignal: {error}', file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if isinstance(value, list):
-            for index, item in enumerate(value):
-                print(f'{name}_{index} = {item:.6g}')
-        else:
-            print(f'{name} = {value:.6g}')
-    return 0
-
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(command.main('fit_smallsignal', fit))

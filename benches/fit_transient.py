@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Per-cycle coefficients, settling and quantizer threshold of anosdm from short transients."""
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from loopgain import (ROOT, BenchError, logical_lines, read_real, run_ngspice, subckt_spans,
-                      tokens)
+import command
+from loopgain import (REFERENCES, ROOT, BenchError, logical_lines, read_real, run_ngspice,
+                      subckt_spans, tokens)
 
 PERIOD = 1 / 5.12e6
 REFERENCE = 0.8                                  # V differential, one unit of u, x1, x2 and y
@@ -127,15 +127,7 @@ def integrator_deck(header, netlist, parents, raised_by, stop, name):
         f'.include {netlist}',
     ] + [f'.include {path}' for path in parents] + [''] + supply_network(raised_by) + [
         '',
-        '* REFERENCES',
-        'vrp vrp 0 1.2',
-        'rrp vrp refp 10',
-        'crp refp 0 1n',
-        'vrn vrn 0 0.4',
-        'rrn vrn refn 10',
-        'crn refn 0 1n',
-        '',
-    ] + clock_source() + [
+    ] + ['* REFERENCES'] + REFERENCES + [''] + clock_source() + [
         '',
         '* INPUT',
         'vip vip 0 ' + pwl(INPUT, input_at, lambda u: f'{0.8 + 0.4 * u:.4g}'),
@@ -480,23 +472,6 @@ def fit(header, netlist, folder):
     return figures
 
 
-def main():
-    try:
-        header = os.environ['SIGNOFF_HEADER']
-        netlist = os.environ['SIGNOFF_NETLIST']
-        folder = Path(os.environ['SIGNOFF_DIR'])
-    except KeyError as missing:
-        print(f'{missing.args[0]} is not set; run this bench through signoff', file=sys.stderr)
-        return 2
-    try:
-        figures = fit(header, netlist, folder)
-    except (BenchError, OSError, ValueError) as error:
-        print(f'transient fit: {error}', file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f'{name} = {value:.6g}')
-    return 0
-
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(command.main('transient fit', fit))

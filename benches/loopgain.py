@@ -23,6 +23,17 @@ class BenchError(Exception):
 
 # NETLIST TEXT
 
+# references on the board, 1.2 V and 0.4 V through 10 ohm with 1 nF
+REFERENCES = [
+    'vrp vrp 0 1.2',
+    'rrp vrp refp 10',
+    'crp refp 0 1n',
+    'vrn vrn 0 0.4',
+    'rrn vrn refn 10',
+    'crn refn 0 1n',
+]
+
+
 def logical_lines(text):
     """Lines of a SPICE file with continuations joined."""
     lines = []
@@ -469,12 +480,7 @@ class HeldPair:
             'vcm0 vcm0 0 0.8',
             'rcm vcm0 vcm 100',
             'cdcm vcm 0 10p',
-            'vrp vrp 0 1.2',
-            'rrp vrp refp 10',
-            'crp refp 0 1n',
-            'vrn vrn 0 0.4',
-            'rrn vrn refn 10',
-            'crn refn 0 1n',
+        ] + REFERENCES + [
             'iib1 vdd ib1 20u',
             'iib2 vdd ib2 10u',
             'ibn vdd vbn2 10u',

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Bitstream mean of the transistor modulator against the model fitted at the same corner."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / 'tools'))
 
-from analysis import AnalysisError  # noqa: E402
+import command  # noqa: E402
 from bitstream_mean import CYCLES, FIRST_CYCLE, read_wrdata, sample_bits  # noqa: E402
 from loopgain import BenchError, run_ngspice  # noqa: E402
 from model_bench import compile_model, fit, run_model  # noqa: E402
@@ -49,25 +48,6 @@ def measure(header, netlist, folder, dcin, vdd):
     return figures
 
 
-def main():
-    try:
-        header = os.environ['SIGNOFF_HEADER']
-        netlist = os.environ['SIGNOFF_NETLIST']
-        folder = Path(os.environ['SIGNOFF_DIR'])
-        dcin = float(os.environ['SIGNOFF_DCIN'])
-        vdd = float(os.environ['SIGNOFF_VDD'])
-    except KeyError as missing:
-        print(f'{missing.args[0]} is not set; run this bench through signoff', file=sys.stderr)
-        return 2
-    try:
-        figures = measure(header, netlist, folder, dcin, vdd)
-    except (BenchError, AnalysisError, OSError, KeyError, ValueError) as error:
-        print(f'model_agreement: {error}', file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f'{name} = {value:.6g}')
-    return 0
-
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(command.main('model_agreement', measure, 'DCIN', 'VDD'))

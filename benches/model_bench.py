@@ -2,7 +2,6 @@
 """Real-number model of the modulator, fitted at the corner from its own block runs."""
 
 import math
-import os
 import resource
 import subprocess
 import sys
@@ -11,9 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import command  # noqa: E402
 import fit_smallsignal  # noqa: E402
 import fit_transient  # noqa: E402
-from analysis import AnalysisError, largest_spur, power_spectrum, read_bitstream, sndr_db  # noqa: E402
+from analysis import largest_spur, power_spectrum, read_bitstream, sndr_db  # noqa: E402
 from loopgain import BenchError  # noqa: E402
 
 FS = 5.12e6
@@ -135,23 +135,6 @@ def measure(header, netlist, folder):
     return figures
 
 
-def main():
-    try:
-        header = os.environ['SIGNOFF_HEADER']
-        netlist = os.environ['SIGNOFF_NETLIST']
-        folder = Path(os.environ['SIGNOFF_DIR'])
-    except KeyError as missing:
-        print(f'{missing.args[0]} is not set; run this bench through signoff', file=sys.stderr)
-        return 2
-    try:
-        figures = measure(header, netlist, folder)
-    except (BenchError, AnalysisError, OSError, KeyError) as error:
-        print(f'model: {error}', file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f'{name} = {value:.6g}')
-    return 0
-
 
 if __name__ == '__main__':
-    sys.exit(main())
+    sys.exit(command.main('model', measure))

@@ -21,10 +21,10 @@ and which run now covers it. Runs named here are benches of ``signoff/anosdm.tom
      - serious
      - Cg shares the top-plate node of Cs1 on the same side, is reset to vcm in ph1 and has its bottom plate
        on x2 in ph2, which subtracts.
-     - ``int1_settle`` holds x2 at +0.4 V and -0.4 V differential with the input at the DAC level and prints
-       the step of x1 per cycle (``resonator_step_mv``), ``g_measured`` and ``g_schematic``. The sign is
-       right; the size does not match the capacitors yet, because each instance still drifts by more than
-       the step (see the note on the resonator step measurement).
+     - ``resonator`` holds x2 at +0.4 V and -0.4 V differential with the input at the DAC level and prints
+       the step of x1 per cycle, ``g_measured`` and ``g_schematic`` (row ``resonator_g``). The model bench
+       fits g with its sign at every corner. The planted fault ``resonator_crossed`` (switches) must fail
+       ``resonator_g``, and ``resonator_cap_crossed`` (capacitors) must fail ``model_sndr``.
    * - R2
      - CMFB sense node driving the PMOS device that feeds the input devices closes a positive loop, and the
        output common mode latches to a rail at power-up.
@@ -51,7 +51,8 @@ and which run now covers it. Runs named here are benches of ``signoff/anosdm.tom
      - The SQNR claim was the median tone; the worst of 15 tones leaves no margin for noise.
      - serious
      - Budgets are set against the loop's ceiling, and the model bench uses bin 127.
-     - ``model_sndr``, pending until the real-number model exists.
+     - ``model_sndr`` at bin 127 at every corner; the model bench also prints the SNDR at each of the 15
+       bins, and the datasheet plots them.
    * - R6
      - AC benches of a switched-capacitor OTA have no operating point; a large resistor moves with junction
        leakage at fast_hot and its noise swamps ``.noise``.
@@ -125,9 +126,9 @@ nodes saved. The repairs below are on the schematic; each names the bench that n
        13 ns at typical, close to one exponential (time constant about 3.7 ns), with no slow tail; at
        slow_cold the same points come at 16.3, 23.3 and 39.3 ns (``int1_settle``, schematic).
      - ``int1_settling``, ``int1_steady_start`` and ``int1_a1`` (a1 within 2% of Cs1/Ci1) at every corner.
-       ``int1_settle`` also prints b and c. ``int1_settling_swing`` reads 60.01 ns at typical on the
-       extracted OTA1 and is pending: the output common mode, kicked 45 mV by the 0.64 V step, returns
-       with the CMFB loop near 5 MHz and leaves a tail of about 0.1%.
+       ``int1_settle`` also prints b and c. ``int1_settling_swing`` read 60.01 ns at typical while the
+       three cases of the bench shared one pair of references; with its own references, supply and clock
+       for each case it is met at every corner (see the note on int1_settle's shared references).
    * - F4
      - The noise estimate was 81 uV, with the cascodes above the pair and a referral factor of 2.56.
      - serious

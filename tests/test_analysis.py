@@ -13,6 +13,9 @@ from analysis import (AnalysisError, from_levels, largest_spur, power_spectrum, 
                       read_bitstream, signal_dbfs, sndr_db)
 from analysis.__main__ import main as cli_main  # noqa: E402
 
+sys.path.insert(0, str(ROOT / 'tests'))
+from ideal_loop import modulate  # noqa: E402
+
 FS = 5.12e6
 N = 65536
 BAND = 512  # last in-band bin at 40 kHz
@@ -22,18 +25,6 @@ NOISE_BINS = (BAND - 6 + 1) - 13  # bins 6 to 512 without the signal's 13
 
 def tone(level_dbfs, signal_bin, length=N):
     return 10 ** (level_dbfs / 20) * np.sin(2 * np.pi * signal_bin * np.arange(length) / length)
-
-
-def modulate(u, a1=0.4, b=0.625, c=0.5, g=1.44e-3):
-    x1 = x2 = 0.0
-    y_last = 1.0
-    y = np.empty(len(u))
-    for n, u_n in enumerate(u):
-        x2 = x2 + b * x1 - c * y_last
-        y_n = 1.0 if x2 >= 0 else -1.0
-        x1 = x1 + a1 * (u_n - y_last) - g * x2
-        y[n], y_last = y_n, y_n
-    return y
 
 
 @functools.cache

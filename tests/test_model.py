@@ -11,22 +11,13 @@ sys.path.insert(0, str(ROOT))
 
 from analysis import read_bitstream, sndr_db  # noqa: E402
 
+sys.path.insert(0, str(ROOT / 'tests'))
+from ideal_loop import modulate  # noqa: E402
+
 SOURCES = [ROOT / 'model' / 'anosdm_model.sv', ROOT / 'model' / 'anosdm_model_tb.sv']
 IDEAL = ROOT / 'tests' / 'cases' / 'model' / 'ideal.fit'
 RECORD = 65536
 WARMUP = 1024
-
-
-def ideal_loop(u, a1=0.4, b=0.625, c=0.5, g=1.44e-3):
-    x1 = x2 = 0.0
-    y_last = 1.0
-    bits = np.empty(len(u))
-    for n, u_n in enumerate(u):
-        x2 = x2 + b * x1 - c * y_last
-        y = 1.0 if x2 > 0 else -1.0
-        x1 = x1 + a1 * (u_n - y_last) - g * x2
-        bits[n], y_last = y, y
-    return bits
 
 
 @pytest.fixture(scope='module')
@@ -65,7 +56,7 @@ def tone(model, fit_text, **plusargs):
 def test_ideal_fit_gives_the_ideal_loop_bit_for_bit(model):
     bits = tone(model, IDEAL.read_text())
     u = 10 ** (-6 / 20) * np.sin(2 * np.pi * 127 * np.arange(WARMUP + RECORD) / RECORD)
-    assert np.array_equal(bits, ideal_loop(u)[WARMUP:])
+    assert np.array_equal(bits, modulate(u)[WARMUP:])
     assert sndr_db(bits, 127) == pytest.approx(73.8, abs=0.1)
 
 
