@@ -44,12 +44,13 @@ the 0.8 V differential reference.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 0e0189b (2026-12-23,
-23 min wall, 143 CPU-min), which ended SIGNOFF OPEN on anosdm and SIGNOFF PASS on ota1. The run on
-commit 9bc1458 gave the same figures. The first OTA is drawn: every bench that holds it simulates its extracted
-netlist (Magic, capacitance only), and the other blocks are schematics with estimated wire loads. The
-corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C),
-given in that order.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit ae5c249 (2026-12-23,
+29 min 43 s wall, 209 CPU-min), which ended SIGNOFF PASS on both anosdm and ota1. The first OTA is
+drawn: every bench that holds it simulates its extracted netlist (Magic, capacitance only), and the
+other blocks are schematics with estimated wire loads. A model figure comes from the real-number model,
+fitted at its corner from block runs of the same netlists. The corners are typical (tt, 1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C), given in that order. The datasheet
+(doc/datasheet.md) has the same figures with its curves.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
@@ -60,23 +61,32 @@ given in that order.
 | ota1_dc_gain | at least 62 dB | 97.3 / 96.1 / 96.8 dB | extracted | met |
 | ota1_phase_margin | at least 55 deg | 76.6 / 89.7 / 69.9 deg | extracted | met |
 | ota1_cm_phase_margin | at least 45 deg | 85.4 / 86.4 / 83.9 deg | extracted | met |
-| int1_settling | at most 60 ns | 33.5 / 42.9 / 20.5 ns | extracted OTA1 | met |
+| int1_settling | at most 60 ns | 29.9 / 41.3 / 16.6 ns | extracted OTA1 | met |
 | ota2_phase_margin | at least 55 deg | 84.3 / 95.1 / 78.8 deg | schematic | met |
 | ota2_cm_phase_margin | at least 45 deg | 85.0 / 85.1 / 84.1 deg | schematic | met |
 | bias_supply | at most 2% | 0.41 / 0.46 / 1.00% | schematic | met |
 | bias_startup, 1 us ramp | at most 10 us | 0.67 / 0.86 / 0.00 us | schematic | met |
+| model_sndr | at least 72 dB | 73.5 / 74.0 / 73.1 dB | model | met |
+| model_agreement | at most 0.02 | 0.00 at every corner and both inputs | model and extracted OTA1 | met |
+| supply_spur (stretch) | at most -80 dBFS | -90.0 / -89.6 / -88.3 dBFS, set by the modulator's own noise near 40 kHz | model | met |
+| supply_spur_mismatch (stretch) | at most -80 dBFS | -89.8 to -93.0 dBFS over 4 samples | model | met |
 | input_noise (stretch) | at most 40 uV | 18.7 / 18.0 / 21.4 uV, estimates from .noise | extracted OTA1 | met |
 | input_offset (stretch) | reported | -4.6 to +3.8 mV (mean +- 3 sigma of 16 samples) | extracted OTA1 | reported |
 | ota1_dc_gain, ota1 configuration | at least 62 dB | 97.3 / 96.1 / 96.8 dB, DRC and LVS clean | extracted | met |
-| model_sndr, model_agreement | 72 dB, 0.02 | not built | model | open |
 
 Rows of the project's own, at every corner: the hold-phase margins (OTA1 80.5 / 91.0 / 71.2 deg, OTA2
 87.0 / 96.0 / 77.9 deg) with one unity-gain crossing in each phase, OTA1's operating-point distance
 (at most 3.0 mV) and output common-mode error (-13.8 to +9.2 mV), gain at 0.45 V per side (OTA1 at
-least 92.3 dB, OTA2 at least 102.0 dB), a1 within 0.23% of Cs1/Ci1, g within 0.19% of Cg/Ci1, vcm and vci
-within 1.5 mV of their taps under the switched load, the clock gaps (1.31 to 2.44 ns), the quantizer (no
-wrong decision, 2.9 ns at 100 uV at most) and the DAC control (0.40 ns at most), all met. The settling
-for the largest swing reads 60.01 ns at typical against 60 and stands on `signoff/pending`.
+least 92.3 dB, OTA2 at least 102.0 dB), the settling of the largest swing (59.2 / 50.5 / 19.4 ns against
+60 ns), a1 within 0.22% of Cs1/Ci1, g within 0.18% of Cg/Ci1, vcm and vci within 1.5 mV of their taps
+under the switched load, the clock gaps (1.31 to 2.44 ns), the quantizer (no wrong decision, 2.9 ns at
+100 uV at most) and the DAC control (0.40 ns at most), all met. The planted faults (the resonator's
+switches crossed, which must fail resonator_g, the resonator's capacitors crossed, which must fail
+model_sndr, and two drains of the input pair crossed in the layout, which must fail LVS) were each
+caught.
+
+The worst model SNDR over the 15 odd bins from 8.8 to 11.0 kHz is 72.7 / 72.2 / 72.4 dB, so the margin
+to 72 dB that the architecture foresaw (under 1 dB) is what the circuit keeps.
 
 The layout of anosdm_ota1 is 126.4 by 120.9 um (15,286 um2):
 
@@ -84,7 +94,8 @@ The layout of anosdm_ota1 is 126.4 by 120.9 um (15,286 um2):
 
 The crossings of the specification's ranges (ss at 105 C, ff at -40 C and 1.62 V, typical with the
 passives high and low) are in doc/crossings.md; every block's shortest bench met its rows there. The
-real-number model, the spectrum analysis, the model-moving fault and the datasheet are not built yet.
+sinc3 decimator and the lower-noise bandwidth setting, which the specification adds as later work, are
+not built and stand on `signoff/pending`.
 
 ## Set-up and use
 
