@@ -114,10 +114,22 @@ def signal_dbfs(bits, signal_bin, fs=FS, band_hz=BAND_HZ, half_width=HALF_WIDTH)
     return 10 * math.log10(signal / FULL_SCALE_POWER)
 
 
+def _lobe_dbfs(power, tone_bin):
+    level = power[max(tone_bin - SPUR_LOBE, 0):tone_bin + SPUR_LOBE + 1].sum()
+    if level <= 0:
+        raise AnalysisError(f"no power around bin {tone_bin}")
+    return 10 * math.log10(level / FULL_SCALE_POWER)
+
+
+def tone_dbfs(bits, tone_bin):
+    """Level of a tone on an exact bin, its main lobe summed."""
+    power = power_spectrum(bits)
+    if not 0 <= tone_bin < len(power):
+        raise AnalysisError(f"bin {tone_bin} is outside the spectrum")
+    return _lobe_dbfs(power, tone_bin)
+
+
 def largest_spur(bits, signal_bin, fs=FS, band_hz=BAND_HZ, half_width=HALF_WIDTH):
     power, _, in_band = _split(bits, signal_bin, fs, band_hz, half_width)
     peak = int(np.argmax(np.where(in_band, power, -1.0)))
-    level = power[max(peak - SPUR_LOBE, 0):peak + SPUR_LOBE + 1].sum()
-    if level <= 0:
-        raise AnalysisError("no power in the band outside the signal")
-    return 10 * math.log10(level / FULL_SCALE_POWER), peak * fs / len(bits), peak
+    return _lobe_dbfs(power, peak), peak * fs / len(bits), peak

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Real-number model of the modulator, fitted at the corner from its own block runs."""
 
-import math
 import resource
 import subprocess
 import sys
@@ -13,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 import command  # noqa: E402
 import fit_smallsignal  # noqa: E402
 import fit_transient  # noqa: E402
-from analysis import largest_spur, power_spectrum, read_bitstream, sndr_db  # noqa: E402
+from analysis import largest_spur, read_bitstream, sndr_db, tone_dbfs  # noqa: E402
 from loopgain import BenchError  # noqa: E402
 
 FS = 5.12e6
@@ -24,8 +23,6 @@ BINS = range(113, 142, 2)
 RIPPLE_MV = 20.0
 RIPPLE_HZ = 30e3
 MODEL_SEED = 1
-LOBE = 4  # main lobe of the window, bins
-FULL_SCALE_POWER = 0.5
 SOURCES = [ROOT / 'model' / 'anosdm_model.sv', ROOT / 'model' / 'anosdm_model_tb.sv']
 
 
@@ -97,11 +94,6 @@ def tone_record(binary, fit_file, folder, signal_bin, ripple_mv=0.0):
     bits = run_model(binary, fit_file, folder / f'{name}.txt', cycles=WARMUP + RECORD, record=RECORD,
                      bin=signal_bin, dbfs=-6, ripple_mv=ripple_mv, ripple_hz=RIPPLE_HZ)
     return bits[WARMUP:]
-
-
-def tone_dbfs(bits, tone_bin):
-    power = power_spectrum(bits)
-    return 10 * math.log10(power[tone_bin - LOBE:tone_bin + LOBE + 1].sum() / FULL_SCALE_POWER)
 
 
 def measure(header, netlist, folder):

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from analysis import (AnalysisError, from_levels, largest_spur, power_spectrum,  # noqa: E402
-                      read_bitstream, signal_dbfs, sndr_db)
+                      read_bitstream, signal_dbfs, sndr_db, tone_dbfs)
 from analysis.__main__ import main as cli_main  # noqa: E402
 
 sys.path.insert(0, str(ROOT / 'tests'))
@@ -104,6 +104,15 @@ def test_larger_spur_wins_in_either_order(low_bin, high_bin):
     level, _, spur_bin = largest_spur(spur_case((-85, low_bin), (-90, high_bin)), SIGNAL_BIN)
     assert spur_bin == low_bin
     assert level == pytest.approx(-85, abs=0.1)
+
+
+def test_tone_level_at_a_named_bin():
+    # the -90 dBFS tone, not the larger spur, and nothing where no tone is
+    signal = spur_case((-85, 200), (-90, 384))
+    assert tone_dbfs(signal, 384) == pytest.approx(-90, abs=0.1)
+    assert tone_dbfs(signal, 300) < -120
+    with pytest.raises(AnalysisError):
+        tone_dbfs(signal, N)
 
 
 def test_harmonic_counts_as_spur():

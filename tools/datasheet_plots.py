@@ -21,7 +21,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / 'benches'))
 
 import model_bench  # noqa: E402
-from analysis import AnalysisError, largest_spur, power_spectrum, read_bitstream, sndr_db  # noqa: E402
+from analysis import (AnalysisError, largest_spur, power_spectrum, read_bitstream, sndr_db,  # noqa: E402
+                      tone_dbfs)
+from analysis import spectrum  # noqa: E402
 from loopgain import BenchError  # noqa: E402
 
 RUNS = ROOT / 'build' / 'datasheet'
@@ -41,7 +43,7 @@ SIGNAL_BIN = model_bench.SIGNAL_BIN
 BINS = model_bench.BINS
 BIN_HZ = FS / RECORD
 BAND_HZ = 40e3
-FULL_SCALE_POWER = 0.5
+FULL_SCALE_POWER = spectrum.FULL_SCALE_POWER
 AMPLITUDES_DBFS = tuple(range(-90, -5, 6)) + (-3, 0)
 RIPPLE_MV = 20.0
 # Every ripple bin keeps more than 10 bins from each multiple of the signal bin, so neither its
@@ -160,7 +162,7 @@ def sweep_ripple(binary, fit, name):
                                      ripple_hz=ripple_bin * BIN_HZ)
         bits = bits[WARMUP:]
         spur.append(largest_spur(bits, SIGNAL_BIN)[0])
-        tone.append(model_bench.tone_dbfs(bits, ripple_bin))
+        tone.append(tone_dbfs(bits, ripple_bin))
     return np.array(spur), np.array(tone)
 
 
@@ -259,7 +261,7 @@ def plot_ripple(by_fit, quiet_bits, ceiling):
     figure, axes = new_figure()
     frequency = np.array(RIPPLE_BINS) * BIN_HZ / 1e3
     quiet_spur = largest_spur(quiet_bits, SIGNAL_BIN)[0]
-    quiet_tone = [model_bench.tone_dbfs(quiet_bits, ripple_bin) for ripple_bin in RIPPLE_BINS]
+    quiet_tone = [tone_dbfs(quiet_bits, ripple_bin) for ripple_bin in RIPPLE_BINS]
     axes.axhline(quiet_spur, color='0.55', linewidth=1, label='typical, no ripple, largest spur')
     axes.semilogx(frequency, quiet_tone, marker='+', markersize=4, linewidth=0.8, linestyle=':',
                   color='0.55', label='typical, no ripple, at those bins')
