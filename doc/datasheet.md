@@ -40,7 +40,7 @@ switched-capacitor common-mode feedback. The first OTA is drawn; the other block
 
 The corners judged in CI are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
 capacitors high) and fast_hot (ff, 1.98 V, 105 C, resistors and capacitors low). Every table below
-gives them in that order.
+gives them in that order. Rows with mismatch samples run at typical only, as the specification sets them.
 
 ## Performance
 
@@ -53,8 +53,8 @@ fitted at that corner from block runs that hold the extracted first OTA.
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | dc_mean, -0.5 and +0.5 of full scale | at most 0.02 | 0.00 | 0.00 | 0.00 | transistors, extracted OTA1 |
-| dc_mean_mismatch, 4 samples | at most 0.02 | 0.00 to 0.01 | | | transistors, extracted OTA1 |
-| supply_current | at most 1.0 mA | 0.750 mA | | | transistors, extracted OTA1 |
+| dc_mean_mismatch, 4 samples | at most 0.02 | 0.00 to 0.01 | not run | not run | transistors, extracted OTA1 |
+| supply_current | at most 1.0 mA | 0.750 mA | 0.533 mA, not bounded | 1.122 mA, not bounded | transistors, extracted OTA1 |
 | ota1_dc_gain | at least 62 dB | 97.3 dB | 96.1 dB | 96.8 dB | extracted |
 | ota1_phase_margin | at least 55 deg | 76.6 deg | 89.7 deg | 69.9 deg | extracted |
 | ota1_cm_phase_margin | at least 45 deg | 85.4 deg | 86.4 deg | 83.9 deg | extracted |
@@ -66,9 +66,9 @@ fitted at that corner from block runs that hold the extracted first OTA.
 | model_sndr, -6 dBFS at 9.92 kHz | at least 72 dB | 73.5 dB | 74.0 dB | 73.1 dB | model |
 | model_agreement, -0.5 and +0.5 | at most 0.02 | 0.00 | 0.00 | 0.00 | model and transistors |
 | supply_spur (stretch), 20 mV at 30 kHz | at most -80 dBFS | -90.0 dBFS | -89.6 dBFS | -88.3 dBFS | model |
-| supply_spur_mismatch (stretch), 4 samples | at most -80 dBFS | -89.8 to -93.0 dBFS | | | model |
+| supply_spur_mismatch (stretch), 4 samples | at most -80 dBFS | -89.8 to -93.0 dBFS | not run | not run | model |
 | input_noise (stretch), 470 Hz to 40 kHz | at most 40 uV | 18.7 uV | 18.0 uV | 21.4 uV | estimate from .noise, extracted OTA1 |
-| input_offset (stretch), mean +- 3 sigma, 16 samples | reported | -4.6 to +3.8 mV | | | extracted OTA1 |
+| input_offset (stretch), mean +- 3 sigma, 16 samples | reported | -4.6 to +3.8 mV | not run | not run | extracted OTA1 |
 
 The model bench prints more figures than its rows judge:
 
