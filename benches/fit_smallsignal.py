@@ -163,10 +163,8 @@ class SupplyPair(HeldPair):
                 f'echo "{name}_im = $&part"',
             ]
         control += ['.endc', '.end']
-        nodeset = ['', '.nodeset ' + ' '.join(self.guesses() + [f'v({node})=0.8' for node in
-                                                               ('x1p', 'x1n', 'x2p', 'x2n')])]
         return (self.head(title, header, netlist) + self.held_clocks(held) + self.fixtures()
-                + nodeset + [''] + control)
+                + self.nodeset() + [''] + control)
 
 
 def check_levels(log, deck):

@@ -420,7 +420,9 @@ def supply_floor(header):
     # difference of two to reltol times the square root of two.
     text = Path(header).read_text()
     match = re.search(r'^\s*\.options?\b.*?\breltol\s*=\s*([-+0-9.eE]+)', text, re.M | re.I)
-    reltol = float(match.group(1)) if match else 1e-3
+    if not match:
+        raise BenchError(f'{header} sets no reltol, so the resolution of the supply runs is unknown')
+    reltol = float(match.group(1))
     return reltol * 2 ** 0.5 / SUPPLY_STEP
 
 

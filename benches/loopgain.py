@@ -601,11 +601,13 @@ class HeldPair:
         for loop in loops:
             control += loop_control(loop)
         control += ['.endc', '.end']
-        # Without a starting point Newton fails at slow_cold, on the loops that the fixtures close.
-        nodeset = ['', '.nodeset ' + ' '.join(self.guesses() + [f'v({node})=0.8' for node in
-                                                               ('x1p', 'x1n', 'x2p', 'x2n')])]
         return (self.head(title, header, cells) + self.held_clocks(held) + self.fixtures()
-                + nodeset + [''] + control)
+                + self.nodeset() + [''] + control)
+
+    def nodeset(self):
+        # Without a starting point Newton fails at slow_cold, on the loops that the fixtures close.
+        return ['', '.nodeset ' + ' '.join(self.guesses() + [f'v({node})=0.8' for node in
+                                                            ('x1p', 'x1n', 'x2p', 'x2n')])]
 
     def guesses(self):
         """Levels that the refresh holds on the floating nodes of both OTAs."""

@@ -24,7 +24,7 @@ import model_bench  # noqa: E402
 from analysis import (AnalysisError, largest_spur, power_spectrum, read_bitstream, sndr_db,  # noqa: E402
                       tone_dbfs)
 from analysis import spectrum  # noqa: E402
-from loopgain import BenchError  # noqa: E402
+from loopgain import BenchError, loop_figures  # noqa: E402
 
 RUNS = ROOT / 'build' / 'datasheet'
 SWEEPS = RUNS / 'sweeps'
@@ -123,13 +123,8 @@ def loop_curve(corner):
     phase -= 360 * np.round(phase[0] / 360)
 
     # crossing from the file, held against the printed one
-    down = np.nonzero((mag[:-1] > 0) & (mag[1:] <= 0))[0]
-    if not len(down):
-        raise DatasheetError(f'{path.relative_to(ROOT)} never crosses 0 dB')
-    k = down[0]
-    share = mag[k] / (mag[k] - mag[k + 1])
-    ugf = 10 ** (math.log10(freq[k]) + share * math.log10(freq[k + 1] / freq[k]))
-    margin = 180 + phase[k] + share * (phase[k + 1] - phase[k])
+    read = loop_figures(freq, 10 ** (mag / 20) * np.exp(1j * np.radians(phase)))
+    ugf, margin = read['ugf_hz'], read['phase_margin_deg']
     if abs(ugf / 1e6 / figures['ugf_mhz'] - 1) > 0.01 or abs(margin - figures['phase_margin_deg']) > 0.5:
         raise DatasheetError(f'{path.relative_to(ROOT)} crosses at {ugf / 1e6:.2f} MHz with {margin:.1f} deg, '
                              f'but the run printed {figures["ugf_mhz"]:.2f} MHz and '
