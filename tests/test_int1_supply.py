@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / 'benches'))
+
+import int1_supply  # noqa: E402
+from loopgain import BenchError  # noqa: E402
+
+
+def cells():
+    return '\n'.join((ROOT / 'analog' / f'{cell}.spice').read_text()
+                     for cell in ('anosdm_ota1', 'anosdm_ota2', 'anosdm_comparator'))
+
+
+def deck(rail):
+    pair = int1_supply.RipplePair(cells(), rail)
+    return pair.ripple_deck('header.spice', 'cells.spice')
+
+
+def element(lines, name):
+    found = [line.split() for line in lines if line.split()[:1] == [name]]
+    assert len(found) == 1, name
+    return found[0]
+
+
+@pytest.mark.parametrize('rail, quiet', [('vdd', 'vgnd'), ('vss', 'vsup')])
+def test_ac_source_on_one_rail(rail, quiet):
+    lines = deck(rail)
+    loud = 'vsup' if rail == 'vdd' else 'vgnd'
+    assert element(lines, loud)[-2:] == ['ac', '1']
+    assert 'ac' not in element(lines, quiet)
+
+
+def test_chip_on_its_own_ground():
+    lines = deck('vss')
+    for name in ('xint1', 'xint2', 'xcmp', 'xbias'):
+        assert element(lines, name)[2] == 'vss', name
+    assert element(lines, 'vgnd')[1:3] == ['vss', '0']
+    # the references stay on the board's ground
+    assert element(lines, 'vrp')[2] == '0'
+
+
+def test_held_clocks_follow_the_rails():
+    lines = deck('vdd')
+    assert element(lines, 'vph2')[2] == 'vdd'
+    assert element(lines, 'vph2b')[2] == 'vss'
+    assert element(lines, 'vph1')[2] == 'vss'
+    assert element(lines, 'vph1b')[2] == 'vdd'
+
+
+def test_every_frequency_is_echoed():
+    text = '\n'.join(deck('vdd'))
+    for tag in int1_supply.FREQUENCIES:
+        assert f'echo "dm_vdd_{tag} = $&error"' in text
+
+
+def test_missing_figure_fails():
+    with pytest.raises(BenchError):
+        int1_supply.echoed('dm_vdd_30khz = 1e-7\n', 'dm_vss_30khz')
