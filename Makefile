@@ -19,7 +19,7 @@ signoff: tables layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # the main job: the whole modulator at the typical corner, both DC inputs
-modulator:
+modulator: layout
 	signoff sim signoff/anosdm.toml modulator_dc --corner typical --at dcin=-0.5,0.5
 
 # the real-number model, fitted from its own block runs at the typical corner
@@ -38,7 +38,7 @@ datasheet: layout
 	$(PYTHON) tools/datasheet_plots.py
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges, two runs at a time
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py
 
 pytest:
