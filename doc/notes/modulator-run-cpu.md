@@ -37,5 +37,6 @@ reltol 3e-3 allows about 3 mV of error at a summing node near 0.9 V, so neither 
 are faster.
 
 With the change, the means were 0.00 from the input at -0.5 and +0.5 at typical, slow_cold and
-fast_hot, the supply current was unchanged (0.750, 0.533 and 1.122 mA), and the common-mode and
-differential ranges of x1 and x2 moved by under 15 mV (`signoff sim` of modulator_dc at each corner).
+fast_hot (`signoff sim` of modulator_dc at each corner), and the supply current was 0.750, 0.533 and
+1.122 mA, as in the clean-clone CI run of commit ae5c249. At typical, where both decks were run, the
+common-mode and differential ranges of vcm, the summing nodes, x1 and x2 moved by 7 mV or less.
