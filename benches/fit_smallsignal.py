@@ -11,7 +11,7 @@ import command
 from loopgain import REFERENCES, ROOT, BenchError, HeldPair, Setup, printed_values, run_ngspice
 
 sys.path.insert(0, str(ROOT / 'tools'))
-from noise_referral import read_figures, referral  # noqa: E402
+from noise_referral import FIGURES, read_figures, referral  # noqa: E402
 
 NUMBER = r'([-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?)'
 
@@ -101,8 +101,7 @@ def input_noise(header, netlist, folder):
     deck = write_deck(folder, 'noise.sp', from_bench('noise.sp', header, netlist, options=['.option sparse']))
     log, cpu = run_ngspice(deck, folder)
     figures = read_figures(log)
-    missing = [name for name in ('ct_ff', 'cs1_ff', 'sum_flicker_uv', 'sum_white_uv', 'sample_side_uv')
-               if name not in figures]
+    missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise BenchError(f'{deck.name} printed no {", ".join(missing)}')
     return referral(figures), cpu

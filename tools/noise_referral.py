@@ -9,6 +9,7 @@ import sys
 OSR = 64
 TOP = 5
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+FIGURES = ("ct_ff", "cs1_ff", "charge_ff", "charge1_ff", "charge_flicker_uv", "charge_white_uv", "sample_side_uv")
 
 
 def read_figures(text):
@@ -19,7 +20,7 @@ def read_figures(text):
 
 
 def contributors(text):
-    # per-device integrated noise of the white-noise run, printed by 'print all' after 'noise ... 1'
+    # per-device integrated noise of the white charge run, printed by 'print all' after 'noise ... 1'
     found = {}
     for name, value in re.findall(r"^onoise_total\.m\.(\S+?)\.msky130_fd_pr__\w+ = " + NUMBER + r"\s*$",
                                   text, flags=re.M):
@@ -35,17 +36,21 @@ def contributors(text):
 def referral(figures, osr=OSR):
     """In-band input-referred noise terms in uV rms.
 
-    The summing node's noise reaches x1 through Cs1 + Ct, where Ct is the top-plate node with Cg, so
-    referred to the input it is multiplied by 1 + Ct/Cs1. White noise is sampled once a cycle and folds
-    evenly into the Nyquist band, 1/OSR of which is in band. The flicker figure is already in band.
-    The sampled kT/C of the two sides adds in power.
+    The bench reads charge: what the top plates give to the summing nodes in ph2 (the OTA's noise and
+    the ph2 switches' kT/C together) and what one top plate keeps when ph1 ends, each as a voltage on
+    a read-out capacitor. A charge Q is an input of Q/Cs1. White noise is sampled once a cycle and
+    folds evenly into the Nyquist band, 1/OSR of which is in band. The flicker figure is already in
+    band. The sampled kT/C of the two sides adds in power. The referral factor 1 + Ct/Cs1 takes a
+    voltage at the summing node to the input.
     """
-    factor = 1 + figures["ct_ff"] / figures["cs1_ff"]
+    cs1 = figures["cs1_ff"]
+    integrating = figures["charge_ff"] / cs1
+    sampling = figures["charge1_ff"] / cs1
     terms = {
-        "referral_factor": factor,
-        "flicker_uvrms": factor * figures["sum_flicker_uv"],
-        "integrating_uvrms": factor * figures["sum_white_uv"] / math.sqrt(osr),
-        "sampling_uvrms": math.sqrt(2) * figures["sample_side_uv"] / math.sqrt(osr),
+        "referral_factor": 1 + figures["ct_ff"] / cs1,
+        "flicker_uvrms": integrating * figures["charge_flicker_uv"],
+        "integrating_uvrms": integrating * figures["charge_white_uv"] / math.sqrt(osr),
+        "sampling_uvrms": math.sqrt(2) * sampling * figures["sample_side_uv"] / math.sqrt(osr),
     }
     terms["inband_uvrms"] = math.sqrt(
         terms["flicker_uvrms"] ** 2 + terms["integrating_uvrms"] ** 2 + terms["sampling_uvrms"] ** 2
@@ -58,8 +63,7 @@ def main():
     with open(os.path.join(run_dir, "run.log")) as log:
         text = log.read()
     figures = read_figures(text)
-    missing = [name for name in ("ct_ff", "cs1_ff", "sum_flicker_uv", "sum_white_uv", "sample_side_uv")
-               if name not in figures]
+    missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise ValueError("run.log lacks " + ", ".join(missing))
     for name, value in referral(figures).items():
@@ -68,7 +72,7 @@ def main():
     if not ranked:
         raise ValueError("run.log lacks the per-device noise summary")
     for value, device in ranked[:TOP]:
-        print(f"summing_node_{device.replace('.', '_')}_uv = {1e6 * value:.4g}")
+        print(f"charge_noise_{device.replace('.', '_')}_uv = {1e6 * value:.4g}")
 
 
 if __name__ == "__main__":
