@@ -1,30 +1,27 @@
 #!/usr/bin/env python3
-"""Small-signal fits of the real-number model: OTA gain against swing, input noise and supply coupling."""
+"""Small-signal fits of the real-number model: OTA gain against swing, input noise and OTA1's gain step
+with the supply."""
 
-import cmath
-import math
 import re
 import sys
 from pathlib import Path
 
 import command
-from loopgain import REFERENCES, ROOT, BenchError, HeldPair, Setup, printed_values, run_ngspice
+from loopgain import ROOT, BenchError, run_ngspice
 
 sys.path.insert(0, str(ROOT / 'tools'))
 from noise_referral import FIGURES, read_figures, referral  # noqa: E402
 
 NUMBER = r'([-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?)'
+SUPPLY_STEP = 0.05                   # V added to vdd for OTA1's gain step
 
-# SUPPLY RUNS
-RIPPLE_HZ = 30e3
-SUPPLY_STEP = 0.05
-# Loop coefficients b = Cs2/Ci2 and c = Cd2/Ci2. An error at OTA2's summing node moves the charge of
-# Cs2 and Cd2, so referred to int2's input it is multiplied by 1 + c/b.
-COEFF_B = 0.625
-COEFF_C = 0.5
-# levels that the bias block gives at the operating point, and the tolerance that shows it started
-LEVELS = {'vcm': 0.8, 'vci': 0.9, 'vcl': 0.5, 'vb01': 1.0}
-LEVEL_TOLERANCE = 0.05
+# CLIPPING
+# The clip is the swing at which the gain falls to the specification's least gain. Past it the gain
+# falls by tens of dB within 50 mV, so the level hardly moves the clip. The sweep goes on past the
+# bench's grid in steps of 50 mV until the gain is below the level.
+CLIP_GAIN_DB = 62.0
+EXTENSION_STEP = 0.05                # V per side
+EXTENSION_STEPS = 6
 
 
 # DECK TEXT
@@ -63,18 +60,61 @@ def echoed(log, name):
 
 # OTA GAIN AGAINST SWING
 
+def extension_control(bench):
+    """Gain at swings past the bench's grid until it falls below the clipping level.
+
+    The grid's last point is measured again, since the deck's own result lies in an older plot, and
+    each further step runs only while the last gain (gs) is at the level or above.
+    """
+    top = grid_top((ROOT / 'benches' / bench).read_text())
+    measure = [
+        '  reset',
+        '  op',
+        '  ac dec 10 1 1e3',
+        '  let gain = db(mag((v(outp)-v(outn))/(v(sump)-v(sumn))))',
+        '  meas ac gs find gain at=10',
+    ]
+    lines = [f'alterparam swing={top:g}'] + [line.strip() for line in measure]
+    for step in range(1, EXTENSION_STEPS + 1):
+        mv = round(1000 * (top + step * EXTENSION_STEP))
+        lines += [f'if gs ge {CLIP_GAIN_DB:g}', f'  alterparam swing={mv / 1000:g}'] + measure + [
+            f'  echo "gain_swing_{mv}_db = $&gs"',
+            'end',
+        ]
+    return lines
+
+
+def grid_top(text):
+    """Largest swing of a bench's own sweep, in V."""
+    found = re.findall(r'^\s*foreach\s+level\s+(.+)$', text, flags=re.M)
+    if len(found) != 1:
+        raise BenchError('the bench holds no single swing sweep')
+    return max(float(value) for value in found[0].split())
+
+
+def clip_level(swing, gain):
+    """Swing at which the gain first falls to CLIP_GAIN_DB, interpolated in dB."""
+    below = [k for k, value in enumerate(gain) if value < CLIP_GAIN_DB]
+    if not below:
+        raise BenchError(f'the gain stays above {CLIP_GAIN_DB:g} dB up to {swing[-1]:.3g} V')
+    k = below[0]
+    if k == 0:
+        raise BenchError(f'the gain is below {CLIP_GAIN_DB:g} dB already at {swing[0]:.3g} V')
+    share = (gain[k - 1] - CLIP_GAIN_DB) / (gain[k - 1] - gain[k])
+    return swing[k - 1] + share * (swing[k] - swing[k - 1])
+
+
 def gain_against_swing(bench, header, netlist, folder, control=()):
-    deck = write_deck(folder, bench, from_bench(bench, header, netlist, control=control))
+    extension = extension_control(bench)
+    deck = write_deck(folder, bench, from_bench(bench, header, netlist, control=extension + list(control)))
     log, cpu = run_ngspice(deck, folder)
     points = sorted((int(mv), float(value)) for mv, value in
                     re.findall(r'^gain_swing_(\d+)_db = ' + NUMBER + r'\s*$', log, flags=re.M))
     if not points:
         raise BenchError(f'{deck.name} printed no gain against swing')
-    figures = {
-        'swing_v': [mv / 1000 for mv, _ in points],
-        'gain_db': [value for _, value in points],
-        'clip_v': echoed(log, 'clip_mv') / 1000,
-    }
+    swing = [mv / 1000 for mv, _ in points]
+    gain = [value for _, value in points]
+    figures = {'swing_v': swing, 'gain_db': gain, 'clip_v': clip_level(swing, gain)}
     return figures, log, cpu
 
 
@@ -107,91 +147,6 @@ def input_noise(header, netlist, folder):
     return referral(figures), cpu
 
 
-# SUPPLY COUPLING
-
-class SupplyPair(HeldPair):
-    """Both integrators and the comparator held in one phase, fed by the bias block from a vdd that
-    carries the AC source."""
-
-    def __init__(self, netlist_text):
-        # The probed copy of the cells that HeldPair makes goes unused; its fixtures and paths are wanted.
-        super().__init__(Setup('anosdm_int1', kick_amps=0.0), netlist_text)
-
-    def supplies(self):
-        return [
-            '* SUPPLY NETWORK',
-            'vsup vsup 0 dc {vdd} ac 1',
-            'rsup vsup vs1 0.5',
-            'lsup vs1 vdd 1n',
-            'cdec vdd 0 2n',
-            '',
-        ] + ['* REFERENCES'] + REFERENCES + [
-            '',
-            '* BIAS',
-            'xbias vdd 0 refp refn vcm ib1 ib2 vbn2 vb01 vcl vci anosdm_bias',
-            'cwvcm vcm 0 100f',
-            '.param fs=5.12e6 per={1/fs}',
-        ]
-
-    def supply_deck(self, held, header, netlist):
-        title = f'anosdm supply coupling with both integrators held in {held}'
-        sum1p, sum1n = self.summing['anosdm_int1']
-        sum2p, sum2n = self.summing['anosdm_int2']
-        nodes = [sum1p, sum1n, sum2p, sum2n, 'x1p', 'x1n', 'x2p', 'x2n', 'vdd']
-        control = [
-            '.control',
-            'set num_threads=1',
-            'save ' + ' '.join(nodes + list(LEVELS)),
-            'op',
-            'print ' + ' '.join(f'v({node})' for node in ('x1p', 'x1n', 'x2p', 'x2n') + tuple(LEVELS)),
-            f'ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}',
-            'let supply = v(vdd)',
-        ]
-        ratios = {
-            'sum1': f'(v({sum1p})-v({sum1n}))',
-            'sum2': f'(v({sum2p})-v({sum2n}))',
-            'cm1': '0.5*(v(x1p)+v(x1n))',
-            'cm2': '0.5*(v(x2p)+v(x2n))',
-        }
-        for name, expression in ratios.items():
-            control += [
-                f'let ratio = {expression}/supply',
-                'let part = real(ratio)',
-                f'echo "{name}_re = $&part"',
-                'let part = imag(ratio)',
-                f'echo "{name}_im = $&part"',
-            ]
-        control += ['.endc', '.end']
-        return (self.head(title, header, netlist) + self.held_clocks(held) + self.fixtures()
-                + self.nodeset() + [''] + control)
-
-
-def check_levels(log, deck):
-    values = printed_values(log, [f'v({node})' for node in ('x1p', 'x1n', 'x2p', 'x2n') + tuple(LEVELS)])
-    wrong = [f'{node} at {values[f"v({node})"]:.3f} V' for node, level in LEVELS.items()
-             if abs(values[f'v({node})'] - level) > LEVEL_TOLERANCE]
-    for state in ('x1', 'x2'):
-        common = 0.5 * (values[f'v({state}p)'] + values[f'v({state}n)'])
-        if abs(common - values['v(vcm)']) > 2 * LEVEL_TOLERANCE:
-            wrong.append(f'{state} common mode at {common:.3f} V')
-    if wrong:
-        raise BenchError(f'{deck} has a wrong operating point: ' + ', '.join(wrong))
-
-
-def supply_coupling(header, netlist, folder):
-    pair = SupplyPair(Path(netlist).read_text())
-    figures = {}
-    cpu = 0.0
-    for held in ('ph2', 'ph1'):
-        deck = write_deck(folder, f'supply_{held}.sp', pair.supply_deck(held, header, netlist))
-        log, seconds = run_ngspice(deck, folder)
-        cpu += seconds
-        check_levels(log, deck.name)
-        figures[held] = {name: complex(echoed(log, f'{name}_re'), echoed(log, f'{name}_im'))
-                         for name in ('sum1', 'sum2', 'cm1', 'cm2')}
-    return figures, cpu
-
-
 # FIT
 
 def fit(header, netlist, folder):
@@ -221,16 +176,6 @@ def fit(header, netlist, folder):
     figures['noise_flicker_uv'] = noise['flicker_uvrms']
     figures['noise_inband_uv'] = noise['inband_uvrms']
     figures['noise_referral_factor'] = noise['referral_factor']
-
-    # An error at a summing node acts as an input offset through the same factor as the noise does.
-    coupling, seconds = supply_coupling(header, netlist, folder)
-    cpu += seconds
-    additive = noise['referral_factor'] * coupling['ph2']['sum1']
-    figures['supply_add_v_per_v'] = abs(additive)
-    figures['supply_add_phase_deg'] = math.degrees(cmath.phase(additive))
-    figures['supply_add2_v_per_v'] = abs((1 + COEFF_C / COEFF_B) * coupling['ph1']['sum2'])
-    figures['supply_cm1_v_per_v'] = abs(coupling['ph2']['cm1'])
-    figures['supply_cm2_v_per_v'] = abs(coupling['ph1']['cm2'])
 
     figures['cpu_s'] = cpu
     return figures

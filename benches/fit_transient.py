@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Per-cycle coefficients, settling and quantizer threshold of anosdm from short transients."""
-import re
+"""Per-cycle coefficients, settling, quantizer threshold and supply coupling of anosdm from short transients."""
 import sys
 from pathlib import Path
 
@@ -12,7 +11,6 @@ from loopgain import (REFERENCES, ROOT, BenchError, logical_lines, read_real, ru
 
 PERIOD = 1 / 5.12e6
 REFERENCE = 0.8                                  # V differential, one unit of u, x1, x2 and y
-SUPPLY_STEP = 0.05                               # V added to vdd for the supply figures
 LEAVES = ('anosdm_bias', 'anosdm_clockgen', 'anosdm_comparator', 'anosdm_dacctl',
           'anosdm_ota1', 'anosdm_ota2')
 PARENTS = ('anosdm_int1', 'anosdm_int2')
@@ -43,6 +41,21 @@ GRID = 0.05e-9                                   # resampling of a step
 # Limits of 0.2, 0.5 and 1 ns give a1, g and the offset within reltol of each other.
 MAX_STEP = 1e-9
 
+# SUPPLY RIPPLE
+# The same cycles run with a ripple on vdd and with the ripple inverted. u steps by +-0.5 in pairs
+# and y alternates, so ripple times 1, u and y fall on f, fs/4 +- f and fs/2 +- f, and the states
+# stay within -0.25 to +0.4. The record holds one period of the ripple, 427 kHz.
+RIPPLE_INPUT = (0.5, 0.5, -0.5, -0.5)
+RIPPLE_DECISION = (1, -1, 1, -1)
+RIPPLE_X1_START = 0.0
+RIPPLE_X2_START = 0.25
+RIPPLE_WARMUP = 1                                # cycles before the record
+RIPPLE_RECORD = 12                               # cycles, whole periods of the pattern and the ripple
+RIPPLE_PERIODS = 1
+RIPPLE_V = 0.05                                  # V peak on vdd
+RESOLUTION_SIGMAS = 3
+SUPPLY_TERMS = ('add1', 'a1', 'dac', 'add2', 'b', 'c')
+
 # COMPARATOR SEARCH
 SEARCH_RANGE = 0.2                               # V either side of zero
 SEARCH_STEPS = 15                                # halvings, to 12 uV at first
@@ -51,12 +64,15 @@ PRESET = 0.4                                     # V differential for the first 
 COMPARATOR_RELTOL = 1e-5
 
 
-def supply_network(raised_by):
+def supply_network(ripple_v=0.0, ripple_hz=0.0):
+    source = 'vsup vsup 0 {supply}'
+    if ripple_v:
+        source = f'vsup vsup 0 dc {{supply}} sin({{supply}} {ripple_v:g} {ripple_hz:.9g} 0 0 0)'
     return [
         '* SUPPLY',
         '* 1 nH of bond wire and 0.5 ohm, 2 nF of decoupling on the board',
-        f'.param supply={{vdd + {raised_by:g}}}',
-        'vsup vsup 0 {supply}',
+        '.param supply={vdd}',
+        source,
         'rsup vsup vs1 0.5',
         'lsup vs1 vdd 1n',
         'cdec vdd 0 2n',
@@ -103,7 +119,7 @@ def check_cells(netlist):
 
 # INTEGRATOR DECK
 
-def integrator_deck(header, netlist, parents, raised_by, stop, name):
+def integrator_deck(header, netlist, parents, stop, name, pattern, supply):
     def pwl(values, at, side):
         points = [(0.0, side(values[0]))]
         for cycle in range(1, len(values)):
@@ -119,26 +135,27 @@ def integrator_deck(header, netlist, parents, raised_by, stop, name):
     # where the comparator would have decided.
     input_at = -0.25 * PERIOD
     decision_at = -0.5 * PERIOD + 10e-9
-    x1 = REFERENCE * X1_START
-    x2 = REFERENCE * X2_START
+    inputs, decisions, x1, x2 = pattern
+    x1 *= REFERENCE
+    x2 *= REFERENCE
     lines = [
         'anosdm integrators clocked with held decisions',
         f'.include {header}',
         f'.include {netlist}',
-    ] + [f'.include {path}' for path in parents] + [''] + supply_network(raised_by) + [
+    ] + [f'.include {path}' for path in parents] + [''] + supply + [
         '',
     ] + ['* REFERENCES'] + REFERENCES + [''] + clock_source() + [
         '',
         '* INPUT',
-        'vip vip 0 ' + pwl(INPUT, input_at, lambda u: f'{0.8 + 0.4 * u:.4g}'),
+        'vip vip 0 ' + pwl(inputs, input_at, lambda u: f'{0.8 + 0.4 * u:.4g}'),
         'rip vip inp 50',
-        'vin vin 0 ' + pwl(INPUT, input_at, lambda u: f'{0.8 - 0.4 * u:.4g}'),
+        'vin vin 0 ' + pwl(inputs, input_at, lambda u: f'{0.8 - 0.4 * u:.4g}'),
         'rin vin inn 50',
         '',
         '* DECISIONS, HELD',
-        'vq vq 0 ' + pwl(DECISION, decision_at, decision),
+        'vq vq 0 ' + pwl(decisions, decision_at, decision),
         'rq vq q 1k',
-        'vqb vqb 0 ' + pwl([-y for y in DECISION], decision_at, decision),
+        'vqb vqb 0 ' + pwl([-y for y in decisions], decision_at, decision),
         'rqb vqb qb 1k',
         '',
         '* BIAS, CLOCKS AND DAC CONTROL',
@@ -298,12 +315,13 @@ def coefficients(waves):
     }
 
 
-def run_integrators(header, netlist, parents, folder, raised_by, name):
+def run_integrators(header, netlist, parents, folder):
     stop = LAST * PERIOD + PERIOD / 2 + X2_READ + 20e-9
-    deck = folder / f'{name}.sp'
-    deck.write_text(integrator_deck(header, netlist, parents, raised_by, stop, name))
+    deck = folder / 'integrators.sp'
+    pattern = (INPUT, DECISION, X1_START, X2_START)
+    deck.write_text(integrator_deck(header, netlist, parents, stop, 'integrators', pattern, supply_network()))
     _, cpu = run_ngspice(deck, folder)
-    waves = Waves(folder / f'{name}.txt', stop)
+    waves = Waves(folder / 'integrators.txt', stop)
     return waves, coefficients(waves), cpu
 
 
@@ -318,7 +336,7 @@ def comparator_deck(header, netlist):
         f'.include {header}',
         f'.include {netlist}',
         '',
-    ] + supply_network(0) + [
+    ] + supply_network() + [
         '',
         '* CLOCK, 5.12 MHZ, HIGH 95 NS',
         f'vclk sclk 0 pulse(0 {{supply}} {first:.6e} 0.5n 0.5n 95n {PERIOD:.6e})',
@@ -411,31 +429,137 @@ def comparator_threshold(header, netlist, folder):
     return thresholds[0], thresholds[1], cpu
 
 
+# SUPPLY RIPPLE
+
+def ripple_hz():
+    return RIPPLE_PERIODS / (RIPPLE_RECORD * PERIOD)
+
+
+def ripple_pattern():
+    cycles = RIPPLE_WARMUP + RIPPLE_RECORD + 1
+    inputs = [RIPPLE_INPUT[n % len(RIPPLE_INPUT)] for n in range(cycles)]
+    decisions = [RIPPLE_DECISION[n % len(RIPPLE_DECISION)] for n in range(cycles)]
+    return inputs, decisions, RIPPLE_X1_START, RIPPLE_X2_START
+
+
+def run_ripple(header, netlist, parents, folder):
+    """The pattern with the ripple on vdd and with the ripple inverted, as waves of each run."""
+    stop = (RIPPLE_WARMUP + RIPPLE_RECORD) * PERIOD + PERIOD / 2 + 20e-9
+    runs = []
+    cpu = 0.0
+    for name, amplitude in (('ripple_plus', RIPPLE_V), ('ripple_minus', -RIPPLE_V)):
+        deck = folder / f'{name}.sp'
+        supply = supply_network(amplitude, ripple_hz())
+        deck.write_text(integrator_deck(header, netlist, parents, stop, name, ripple_pattern(), supply))
+        _, seconds = run_ngspice(deck, folder)
+        cpu += seconds
+        runs.append(Waves(folder / f'{name}.txt', stop))
+    return runs, cpu
+
+
+def project(columns, change):
+    """Least-squares fit of the change to ripple-weighted columns, two (sine, cosine) per term.
+
+    Returns magnitude, phase in degrees and resolution of each term, and the residual. The
+    resolution is RESOLUTION_SIGMAS standard errors along the worse axis of the term's covariance,
+    from the scatter that the fit leaves.
+    """
+    names = list(columns)
+    design = np.column_stack([column for name in names for column in columns[name]])
+    solution, *_ = np.linalg.lstsq(design, change, rcond=None)
+    residual = change - design @ solution
+    freedom = len(change) - design.shape[1]
+    if freedom < 4:
+        raise BenchError(f'the ripple fit has {freedom} degrees of freedom')
+    variance = float(residual @ residual) / freedom
+    covariance = variance * np.linalg.inv(design.T @ design)
+    terms = {}
+    for index, name in enumerate(names):
+        sine, cosine = solution[2 * index:2 * index + 2]
+        block = covariance[2 * index:2 * index + 2, 2 * index:2 * index + 2]
+        terms[name] = {
+            'magnitude': float(np.hypot(sine, cosine)),
+            'phase_deg': float(np.degrees(np.arctan2(cosine, sine))),
+            'resolution': RESOLUTION_SIGMAS * float(np.sqrt(np.max(np.linalg.eigvalsh(block)))),
+        }
+    return terms, residual
+
+
+def ripple_terms(plus, minus, nominal):
+    """Supply coupling of both integrators from the two ripple runs.
+
+    Every term is a coefficient times the ripple shifted by its phase, at the instant that cycle n
+    begins (ph1 rising), in the units that the model takes.
+    """
+    first, last = RIPPLE_WARMUP, RIPPLE_WARMUP + RIPPLE_RECORD
+    cycles = np.arange(first - 1, last)
+
+    # Both runs are read at the same instants, midway between their own: x1 once int1 holds, and
+    # x2 where Cg reads it.
+    x1_at = [np.mean([waves.phase('ph1', n + 1)[1] for waves in (plus, minus)]) - SAMPLE_LEAD
+             for n in cycles]
+    x2_at = [np.mean([waves.edge('ph2', True, n * PERIOD + PERIOD / 2) for waves in (plus, minus)])
+             + X2_READ for n in cycles]
+
+    def states(waves):
+        return (np.array([waves.at(waves.x1, t) for t in x1_at]) / REFERENCE,
+                np.array([waves.at(waves.x2, t) for t in x2_at]) / REFERENCE)
+
+    # Half the difference of the two runs is odd in the ripple, so its rectified part drops out.
+    x1_plus, x2_plus = states(plus)
+    x1_minus, x2_minus = states(minus)
+    x1, x2 = 0.5 * (x1_plus + x1_minus), 0.5 * (x2_plus + x2_minus)
+    if max(np.max(np.abs(x1)), np.max(np.abs(x2))) > SWING:
+        raise BenchError(f'a state of the ripple pattern leaves +-{SWING} reference units')
+    d1, d2 = 0.5 * (x1_plus - x1_minus), 0.5 * (x2_plus - x2_minus)
+
+    n = cycles[1:]
+    inputs, decisions, _, _ = ripple_pattern()
+    u = np.array(inputs, dtype=float)[n]
+    y = np.array(decisions, dtype=float)[n]
+    angle = 2 * np.pi * ripple_hz() * n * PERIOD
+    sine, cosine = RIPPLE_V * np.sin(angle), RIPPLE_V * np.cos(angle)
+
+    def weighted(column):
+        return (column * sine, column * cosine)
+
+    a1, a1_dac, b, c, g = (nominal[name] for name in ('a1', 'a1_dac', 'b', 'c', 'g'))
+    ones = np.ones(len(n))
+
+    # x1 step = a1 (1 + ka r) (u + add1 r / Vref) - a1d (1 + kd r) y - g x2
+    step1 = d1[1:] - d1[:-1] + g * d2[1:]
+    int1, residual1 = project({
+        'add1': weighted(a1 / REFERENCE * ones),
+        'a1': weighted(a1 * u),
+        'dac': weighted(-a1_dac * y),
+    }, step1)
+
+    # x2 step = b (1 + kb r) (x1 + add2 r / Vref) - c (1 + kc r) y
+    step2 = d2[1:] - d2[:-1] - b * d1[:-1]
+    int2, residual2 = project({
+        'add2': weighted(b / REFERENCE * ones),
+        'b': weighted(b * x1[:-1]),
+        'c': weighted(-c * y),
+    }, step2)
+
+    terms = {**int1, **int2}
+    terms['scatter1'] = float(np.std(residual1))
+    terms['scatter2'] = float(np.std(residual2))
+    return terms
+
+
 # FIT
-
-def supply_floor(header):
-    """Relative change per volt that the two supply runs cannot resolve."""
-    # A rerun of the same deck repeats every step exactly and shows no scatter. Runs with other
-    # step limits move a1 by about reltol, so each run is taken to be good to reltol and the
-    # difference of two to reltol times the square root of two.
-    text = Path(header).read_text()
-    match = re.search(r'^\s*\.options?\b.*?\breltol\s*=\s*([-+0-9.eE]+)', text, re.M | re.I)
-    if not match:
-        raise BenchError(f'{header} sets no reltol, so the resolution of the supply runs is unknown')
-    reltol = float(match.group(1))
-    return reltol * 2 ** 0.5 / SUPPLY_STEP
-
 
 def fit(header, netlist, folder):
     folder = Path(folder)
     parents = check_cells(netlist)
     cpu = 0.0
 
-    waves, nominal, seconds = run_integrators(header, netlist, parents, folder, 0.0, 'integrators')
+    waves, nominal, seconds = run_integrators(header, netlist, parents, folder)
     cpu += seconds
-    _, raised, seconds = run_integrators(header, netlist, parents, folder, SUPPLY_STEP,
-                                         'integrators_supply')
+    (plus, minus), seconds = run_ripple(header, netlist, parents, folder)
     cpu += seconds
+    supply = ripple_terms(plus, minus, nominal)
 
     # int1 is sampled as ph2 falls. x2 is sampled by the comparator as ph2 rises, 2 ns after
     # int2's phase ends, and by Cg in the rest of ph2.
@@ -458,16 +582,18 @@ def fit(header, netlist, folder):
         'window2_ns': (sampled2 - start2) * 1e9,
         'comparator_offset_v': 0.5 * (after_plus + after_minus),
         'comparator_hysteresis_v': after_plus - after_minus,
-        'supply_a1_per_v': (raised['a1'] / nominal['a1'] - 1) / SUPPLY_STEP,
-        'supply_dac_per_v': (raised['a1_dac'] / nominal['a1_dac'] - 1) / SUPPLY_STEP,
-        'supply_floor_per_v': supply_floor(header),
         'cpu_s': cpu,
         'a1_dac': float(nominal['a1_dac']),
         'offset2': float(nominal['offset2']),
-        'supply_offset1_per_v': (raised['offset1'] - nominal['offset1']) / SUPPLY_STEP,
         'settle1_ns': int1['settle_ns'],
         'settle2_ns': int2['settle_ns'],
     })
+    for name in SUPPLY_TERMS:
+        figures[f'supply_{name}'] = supply[name]['magnitude']
+        figures[f'supply_{name}_deg'] = supply[name]['phase_deg']
+        figures[f'supply_{name}_resolution'] = supply[name]['resolution']
+    figures['supply_scatter1'] = supply['scatter1']
+    figures['supply_scatter2'] = supply['scatter2']
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
     if bad:
         raise BenchError(f'no finite value for {", ".join(bad)}')

@@ -22,11 +22,37 @@ SIGNAL_BIN = 127
 BINS = range(113, 142, 2)
 RIPPLE_MV = 20.0
 RIPPLE_HZ = 30e3
-MODEL_SEED = 1
+SEEDS = range(1, 9)                  # noise seeds of the model at the bench's bin
 SOURCES = [ROOT / 'model' / 'anosdm_model.sv', ROOT / 'model' / 'anosdm_model_tb.sv']
+
+# supply terms of the transient fit, by their names in the fit file
+SUPPLY = {'add1': 'supply_add1_v_per_v', 'a1': 'supply_a1_per_v', 'dac': 'supply_dac_per_v',
+          'add2': 'supply_add2_v_per_v', 'b': 'supply_b_per_v', 'c': 'supply_c_per_v'}
 
 
 # FIT
+
+def supply_entries(large):
+    """Supply terms for the model and their figures.
+
+    A term below the fit's resolution enters the model at the resolution, as the worst case, with
+    the phase that the fit read.
+    """
+    entries, figures = {}, {}
+    for term, name in SUPPLY.items():
+        measured = large[f'supply_{term}']
+        floor = large[f'supply_{term}_resolution']
+        resolved = measured >= floor
+        entries[name] = measured if resolved else floor
+        entries[f'supply_{term}_deg'] = large[f'supply_{term}_deg']
+        figures[f'fit_supply_{term}_measured'] = measured
+        figures[f'fit_supply_{term}_floor'] = floor
+        figures[f'fit_supply_{term}_resolved'] = int(resolved)
+    figures['fit_supply_unresolved'] = sum(1 - figures[f'fit_supply_{term}_resolved'] for term in SUPPLY)
+    figures['supply_resolution_ppm'] = 1e6 * max(large['supply_add1_resolution'],
+                                                 large['supply_add2_resolution'])
+    return entries, figures
+
 
 def fit(header, netlist, folder):
     """Both sets of block runs at this corner, in the fit file's names."""
@@ -34,18 +60,17 @@ def fit(header, netlist, folder):
     large = fit_transient.fit(header, netlist, folder)
     entries = {name: large[name] for name in (
         'a1', 'a1_dac', 'b', 'c', 'g', 'offset1', 'tau1_ns', 'slew1_v_per_us', 'window1_ns',
-        'tau2_ns', 'slew2_v_per_us', 'window2_ns', 'comparator_offset_v',
-        'comparator_hysteresis_v', 'supply_a1_per_v', 'supply_dac_per_v')}
+        'tau2_ns', 'slew2_v_per_us', 'window2_ns', 'comparator_offset_v', 'comparator_hysteresis_v')}
+    supply, supply_figures = supply_entries(large)
+    entries.update(supply)
     entries.update({
         'clip1_v': small['ota1_clip_v'],
         'clip2_v': small['ota2_clip_v'],
         'noise_sampling_uv': small['noise_sampling_uv'],
         'noise_integrating_uv': small['noise_integrating_uv'],
         'noise_flicker_uv': small['noise_flicker_uv'],
-        'supply_add1_v_per_v': small['supply_add_v_per_v'],
-        'supply_add2_v_per_v': small['supply_add2_v_per_v'],
         'supply_gain1_db_per_v': small['supply_gain1_db_per_v'],
-        'seed': MODEL_SEED,
+        'seed': SEEDS[0],
     })
     curves = {1: list(zip(small['ota1_swing_v'], small['ota1_gain_db'])),
               2: list(zip(small['ota2_swing_v'], small['ota2_gain_db']))}
@@ -55,8 +80,10 @@ def fit(header, netlist, folder):
     path = folder / 'model.fit'
     path.write_text('\n'.join(lines) + '\n')
     figures = {f'fit_{name}': value for name, value in entries.items() if name != 'seed'}
+    figures.update(supply_figures)
     figures['fit_noise_inband_uv'] = small['noise_inband_uv']
-    figures['fit_supply_floor_per_v'] = large['supply_floor_per_v']
+    figures['fit_supply_scatter1'] = large['supply_scatter1']
+    figures['fit_supply_scatter2'] = large['supply_scatter2']
     figures['fit_cpu_s'] = small['cpu_s'] + large['cpu_s']
     return path, figures
 
@@ -89,11 +116,19 @@ def run_model(binary, fit_file, out, **plusargs):
     return read_bitstream(out)
 
 
-def tone_record(binary, fit_file, folder, signal_bin, ripple_mv=0.0):
-    name = f'bin{signal_bin}' + ('_ripple' if ripple_mv else '')
+def tone_record(binary, fit_file, folder, signal_bin, ripple_mv=0.0, seed=SEEDS[0]):
+    name = f'bin{signal_bin}' + ('_ripple' if ripple_mv else '') + ('' if seed == SEEDS[0] else f'_seed{seed}')
     bits = run_model(binary, fit_file, folder / f'{name}.txt', cycles=WARMUP + RECORD, record=RECORD,
-                     bin=signal_bin, dbfs=-6, ripple_mv=ripple_mv, ripple_hz=RIPPLE_HZ)
+                     bin=signal_bin, dbfs=-6, ripple_mv=ripple_mv, ripple_hz=RIPPLE_HZ, seed=seed)
     return bits[WARMUP:]
+
+
+def seed_summary(sndr):
+    """The row's SNDR is the worst of the seeds; their mean and spread are printed beside it."""
+    if not sndr:
+        raise BenchError('no SNDR of any noise seed')
+    return {'sndr_db': min(sndr), 'sndr_mean_db': sum(sndr) / len(sndr),
+            'sndr_spread_db': max(sndr) - min(sndr)}
 
 
 def measure(header, netlist, folder):
@@ -101,14 +136,24 @@ def measure(header, netlist, folder):
     start = child_cpu()
     binary = compile_model(folder)
 
-    # SNDR AT THE MODEL BENCH'S BIN, AND THE SPREAD
+    # SPREAD OVER THE BINS
     for signal_bin in BINS:
         bits = tone_record(binary, fit_file, folder, signal_bin)
         figures[f'sndr_bin{signal_bin}_db'] = sndr_db(bits, signal_bin)
         if signal_bin == SIGNAL_BIN:
             figures['spur_quiet_dbfs'] = largest_spur(bits, SIGNAL_BIN)[0]
-    figures['sndr_db'] = figures[f'sndr_bin{SIGNAL_BIN}_db']
     figures['sndr_worst_bin_db'] = min(figures[f'sndr_bin{k}_db'] for k in BINS)
+
+    # SNDR AT THE MODEL BENCH'S BIN, WORST OF THE NOISE SEEDS
+    sndr = []
+    for seed in SEEDS:
+        if seed == SEEDS[0]:
+            value = figures[f'sndr_bin{SIGNAL_BIN}_db']
+        else:
+            value = sndr_db(tone_record(binary, fit_file, folder, SIGNAL_BIN, seed=seed), SIGNAL_BIN)
+        figures[f'sndr_seed{seed}_db'] = value
+        sndr.append(value)
+    figures.update(seed_summary(sndr))
 
     # SUPPLY RIPPLE
     bits = tone_record(binary, fit_file, folder, SIGNAL_BIN, ripple_mv=RIPPLE_MV)
@@ -125,7 +170,6 @@ def measure(header, netlist, folder):
                                           tone_dbfs(bits, ripple_bin + SIGNAL_BIN))
     figures['model_cpu_s'] = child_cpu() - start
     return figures
-
 
 
 if __name__ == '__main__':

@@ -1,14 +1,19 @@
 // Real-number model of the anosdm modulator, one update per clock cycle, coefficients read from a fit file.
 module anosdm_model (
   input  logic clk,
-  input  real  u,       // input, share of the 0.8 V differential reference
-  input  real  ripple,  // supply deviation from nominal, V
-  output logic y        // 1 for +1
+  input  real  u,         // input, share of the 0.8 V differential reference
+  input  real  ripple,    // supply deviation from nominal, V
+  input  real  ripple_q,  // the same ripple advanced by a quarter period, V
+  output logic y          // 1 for +1
 );
 
   localparam real VREF = 0.8;     // differential reference, V
+  localparam real PI = 3.14159265358979323846;
   localparam real OSR = 64.0;
-  localparam int  CURVE_POINTS = 16;
+  localparam int  CURVE_POINTS = 24;
+  localparam int  ENTRIES = 33;   // fit entries besides the curves
+  localparam int  SUPPLY_TERMS = 6;
+  localparam int  ADD1 = 0, A1 = 1, DAC = 2, ADD2 = 3, B = 4, C = 5;
 
   // FIT
   real a1, a1_dac, b, c, g, offset1;
@@ -20,8 +25,9 @@ module anosdm_model (
   int  points [2];
   real comparator_offset_v, comparator_hysteresis_v;
   real noise_sampling_uv, noise_integrating_uv, noise_flicker_uv;
-  real supply_add1_v_per_v, supply_add2_v_per_v;
-  real supply_a1_per_v, supply_dac_per_v, supply_gain1_db_per_v;
+  real supply_size [SUPPLY_TERMS];   // V/V for the additive terms, per V for the others
+  real supply_deg [SUPPLY_TERMS];    // phase lead on the ripple
+  real supply_gain1_db_per_v;
   int  seed;
 
   // STATE
@@ -29,6 +35,8 @@ module anosdm_model (
   real y_last;          // decision of the cycle before, +1 or -1
   real sigma1;          // input-referred noise per sample, reference units
   real e1, e2, step1, step2, a1_now, dac_now, gain1_now;
+  real add1_now, add2_now, b_now, c_now;
+  real in_phase [SUPPLY_TERMS], quadrature [SUPPLY_TERMS];
 
   // GAIN AGAINST SWING
   // Piecewise linear in dB over the per-side swing of the fit; the last point holds up to the clip.
@@ -67,6 +75,12 @@ module anosdm_model (
 
   function automatic real gaussian(input real sigma);
     return sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // SUPPLY TERMS
+  // A term of the fit is its size times the ripple advanced by its phase.
+  function automatic real supply(input int term);
+    return in_phase[term] * ripple + quadrature[term] * ripple_q;
   endfunction
 
   // FIT FILE
@@ -111,10 +125,18 @@ module anosdm_model (
         "noise_sampling_uv": noise_sampling_uv = value;
         "noise_integrating_uv": noise_integrating_uv = value;
         "noise_flicker_uv": noise_flicker_uv = value;
-        "supply_add1_v_per_v": supply_add1_v_per_v = value;
-        "supply_add2_v_per_v": supply_add2_v_per_v = value;
-        "supply_a1_per_v": supply_a1_per_v = value;
-        "supply_dac_per_v": supply_dac_per_v = value;
+        "supply_add1_v_per_v": supply_size[ADD1] = value;
+        "supply_add1_deg": supply_deg[ADD1] = value;
+        "supply_a1_per_v": supply_size[A1] = value;
+        "supply_a1_deg": supply_deg[A1] = value;
+        "supply_dac_per_v": supply_size[DAC] = value;
+        "supply_dac_deg": supply_deg[DAC] = value;
+        "supply_add2_v_per_v": supply_size[ADD2] = value;
+        "supply_add2_deg": supply_deg[ADD2] = value;
+        "supply_b_per_v": supply_size[B] = value;
+        "supply_b_deg": supply_deg[B] = value;
+        "supply_c_per_v": supply_size[C] = value;
+        "supply_c_deg": supply_deg[C] = value;
         "supply_gain1_db_per_v": supply_gain1_db_per_v = value;
         "seed": seed = $rtoi(value);
         default: $fatal(1, "%s: unknown fit entry %s", path, name);
@@ -122,7 +144,7 @@ module anosdm_model (
       found++;
     end
     $fclose(fd);
-    if (found != 25) $fatal(1, "%s: %0d of 25 fit entries", path, found);
+    if (found != ENTRIES) $fatal(1, "%s: %0d of %0d fit entries", path, found, ENTRIES);
     if (points[0] < 2 || points[1] < 2) $fatal(1, "%s: each gain curve needs two points or more", path);
   endtask
 
@@ -130,6 +152,12 @@ module anosdm_model (
     string path;
     if (!$value$plusargs("fit=%s", path)) $fatal(1, "no +fit=FILE");
     load(path);
+    // +seed=N replaces the fit's noise seed, so that one fit serves several noise realizations
+    void'($value$plusargs("seed=%d", seed));
+    for (int k = 0; k < SUPPLY_TERMS; k++) begin
+      in_phase[k] = supply_size[k] * $cos(supply_deg[k] * PI / 180.0);
+      quadrature[k] = supply_size[k] * $sin(supply_deg[k] * PI / 180.0);
+    end
 
     // White noise folds evenly into the Nyquist band, 1/OSR of which is in band, so an in-band
     // figure N is a per-sample deviation of N sqrt(OSR). Flicker is spread the same way, which
@@ -152,7 +180,10 @@ module anosdm_model (
 
     // second integrator
     gain2_now = gain_at(x2, 1);
-    e2 = (b * (x1 + supply_add2_v_per_v * ripple / VREF) - c * y_last) * (1.0 - (1.0 + b + c) / gain2_now)
+    add2_now = supply(ADD2);
+    b_now = b * (1.0 + supply(B));
+    c_now = c * (1.0 + supply(C));
+    e2 = (b_now * (x1 + add2_now / VREF) - c_now * y_last) * (1.0 - (1.0 + b + c) / gain2_now)
          - (b + c) / gain2_now * x2;
     step2 = settled(e2, tau2_ns, slew2_v_per_us, window2_ns);
     x2 = clip(x2 + step2, clip2_v);
@@ -163,10 +194,11 @@ module anosdm_model (
     y_now = (x2 * VREF > threshold) ? 1.0 : -1.0;
 
     // first integrator
-    a1_now = a1 * (1.0 + supply_a1_per_v * ripple);
-    dac_now = 1.0 + supply_dac_per_v * ripple;
+    a1_now = a1 * (1.0 + supply(A1));
+    dac_now = 1.0 + supply(DAC);
+    add1_now = supply(ADD1);
     gain1_now = gain_at(x1, 0) * 10.0 ** (supply_gain1_db_per_v * ripple / 20.0);
-    e1 = (a1_now * (u + offset1 + supply_add1_v_per_v * ripple / VREF + gaussian(sigma1))
+    e1 = (a1_now * (u + offset1 + add1_now / VREF + gaussian(sigma1))
           - a1_dac * dac_now * y_last - g * x2) * (1.0 - (1.0 + a1 + g) / gain1_now)
          - (a1 + g) / gain1_now * x1;
     step1 = settled(e1, tau1_ns, slew1_v_per_us, window1_ns);

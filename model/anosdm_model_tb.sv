@@ -7,9 +7,10 @@ module anosdm_model_tb;
   logic clk = 1'b0;
   real u = 0.0;
   real ripple = 0.0;
+  real ripple_q = 0.0;
   logic y;
 
-  anosdm_model dut (.clk(clk), .u(u), .ripple(ripple), .y(y));
+  anosdm_model dut (.clk(clk), .u(u), .ripple(ripple), .ripple_q(ripple_q), .y(y));
 
   // RUN
   // The input and ripple of cycle n are applied half a period before its clock edge. A sine sits
@@ -34,6 +35,7 @@ module anosdm_model_tb;
       u = dc;
       if (signal_bin > 0) u += 10.0 ** (amplitude_dbfs / 20.0) * $sin(2.0 * PI * signal_bin * n / record);
       ripple = 1.0e-3 * ripple_mv * $sin(2.0 * PI * ripple_hz * t);
+      ripple_q = 1.0e-3 * ripple_mv * $cos(2.0 * PI * ripple_hz * t);
       #(PERIOD_NS / 2.0) clk = 1'b1;
       #(PERIOD_NS / 2.0) clk = 1'b0;
       $fdisplay(fd, "%0d", y);

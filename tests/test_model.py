@@ -9,7 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analysis import read_bitstream, sndr_db  # noqa: E402
+from analysis import read_bitstream, sndr_db, tone_dbfs  # noqa: E402
+
+sys.path.insert(0, str(ROOT / 'benches'))
+import fit_smallsignal  # noqa: E402
+from loopgain import BenchError  # noqa: E402
 
 sys.path.insert(0, str(ROOT / 'tests'))
 from ideal_loop import modulate  # noqa: E402
@@ -108,3 +112,68 @@ def test_slew_limit_distorts(model):
 def test_bad_fit_file_stops_the_model(model, text):
     result, out = model(text, cycles=10)
     assert result.returncode != 0 or 'FATAL' in result.stdout + result.stderr
+
+
+# SUPPLY TERMS
+
+RIPPLE_BIN = 384                     # 30 kHz in 65536 cycles at 5.12 MHz
+
+
+def test_additive_supply_term_lands_at_its_level(model):
+    # 0.05 V/V of 20 mV is 1 mV at the input, -58.1 dBFS against the 0.8 V reference
+    text = with_entry('supply_add1_v_per_v', 0.05)
+    bits = tone(model, text, ripple_mv=20, ripple_hz=30e3)
+    assert tone_dbfs(bits, RIPPLE_BIN) == pytest.approx(-58.1, abs=0.5)
+
+
+def test_phase_of_a_supply_term_moves_its_tone(model):
+    def phase(degrees):
+        text = with_entry('supply_add1_v_per_v', 0.05).replace('supply_add1_deg 0', f'supply_add1_deg {degrees}')
+        bits = tone(model, text, ripple_mv=20, ripple_hz=30e3)
+        return np.angle(np.fft.rfft(bits)[RIPPLE_BIN], deg=True)
+    turned = (phase(90) - phase(0)) % 360
+    assert turned == pytest.approx(90, abs=3)
+
+
+def test_a1_modulation_puts_sidebands_on_the_signal(model):
+    # 0.5 per V of 20 mV scales the -6 dBFS input by 1% at 30 kHz: sidebands of 0.25% each, -52.0 dBFS
+    bits = tone(model, with_entry('supply_a1_per_v', 0.5), ripple_mv=20, ripple_hz=30e3)
+    for sideband in (RIPPLE_BIN - 127, RIPPLE_BIN + 127):
+        assert tone_dbfs(bits, sideband) == pytest.approx(-52.0, abs=0.5)
+
+
+# NOISE SEEDS
+
+def test_seed_replaces_the_fits_seed(model):
+    text = with_entry('noise_sampling_uv', 100)
+    runs = {}
+    for name, seed in (('one', 1), ('two', 2), ('two_again', 2)):
+        result, out = model(text, cycles=4096, bin=127, seed=seed)
+        assert result.returncode == 0
+        runs[name] = read_bitstream(out)
+    default, out = model(text, cycles=4096, bin=127)
+    assert np.array_equal(read_bitstream(out), runs['one'])
+    assert np.array_equal(runs['two'], runs['two_again'])
+    assert not np.array_equal(runs['one'], runs['two'])
+
+
+# CLIPPING LEVEL
+
+def test_clip_is_interpolated_where_the_gain_falls_to_the_level():
+    swing = [0.6, 0.65, 0.7, 0.75, 0.8]
+    gain = [90.0, 85.0, 72.0, 52.0, 30.0]
+    assert fit_smallsignal.clip_level(swing, gain) == pytest.approx(0.725)
+
+
+@pytest.mark.parametrize('gain', [[90.0, 85.0, 80.0], [60.0, 55.0, 50.0]])
+def test_a_curve_that_never_crosses_the_level_is_an_error(gain):
+    with pytest.raises(BenchError):
+        fit_smallsignal.clip_level([0.6, 0.7, 0.8], gain)
+
+
+def test_sweep_goes_on_from_the_grid_top():
+    lines = fit_smallsignal.extension_control('ota2_ac.sp')
+    top = fit_smallsignal.grid_top((ROOT / 'benches' / 'ota2_ac.sp').read_text())
+    assert lines[0] == f'alterparam swing={top:g}'
+    assert f'  alterparam swing={top + 0.05:g}' in lines
+    assert sum(line.startswith('if gs ge 62') for line in lines) == fit_smallsignal.EXTENSION_STEPS

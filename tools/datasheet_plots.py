@@ -314,7 +314,9 @@ def main():
     spur_ceiling = limit('supply_spur', 'max')
     bin_names = [f'sndr_bin{k}_db' for k in BINS]
     typical = run_folder('model_typical', 'model', 'typical')
-    sndr_typical = printed(typical, ['sndr_db'])['sndr_db']
+    # the spectrum and the sweeps use the fit's own noise seed, the first of the bench's seeds
+    seed_name = f'sndr_seed{model_bench.SEEDS[0]}_db'
+    sndr_typical = printed(typical, [seed_name])[seed_name]
     spectrum_bits = record(typical / f'bin{SIGNAL_BIN}.txt')
     spectrum_sndr = sndr_db(spectrum_bits, SIGNAL_BIN)
     if abs(spectrum_sndr - sndr_typical) > AGREEMENT_DB:
