@@ -5,14 +5,17 @@ import sys
 from pathlib import Path
 
 import command
-from fit_smallsignal import SupplyPair, check_levels, echoed, write_deck
-from loopgain import REFERENCES, run_ngspice
+from fit_smallsignal import echoed, write_deck
+from loopgain import REFERENCES, BenchError, HeldPair, Setup, printed_values, run_ngspice
 
 FREQUENCIES = {'30khz': 30e3, '300khz': 300e3, '1mhz': 1e6, '2p5mhz': 2.5e6}
 RAILS = ('vdd', 'vss')
+# levels that the bias block gives at the operating point, and the tolerance that shows it started
+LEVELS = {'vcm': 0.8, 'vci': 0.9, 'vcl': 0.5, 'vb01': 1.0}
+LEVEL_TOLERANCE = 0.05
 
 
-class RipplePair(SupplyPair):
+class RipplePair(HeldPair):
     """Both integrators held in ph2 on a chip ground vss of their own, with the AC source on one rail.
 
     The references, the fixtures and the input stay on the board's ground, so ripple on vss moves the
@@ -21,7 +24,8 @@ class RipplePair(SupplyPair):
     """
 
     def __init__(self, netlist_text, rail):
-        super().__init__(netlist_text)
+        # The probed copy of the cells that HeldPair makes goes unused; its fixtures and paths are wanted.
+        super().__init__(Setup('anosdm_int1', kick_amps=0.0), netlist_text)
         self.rail = rail
 
     def supplies(self):
@@ -85,6 +89,18 @@ class RipplePair(SupplyPair):
         control += ['.endc', '.end']
         return (self.head(title, header, netlist) + self.held_clocks('ph2') + self.fixtures()
                 + self.nodeset() + [''] + control)
+
+
+def check_levels(log, deck):
+    values = printed_values(log, [f'v({node})' for node in ('x1p', 'x1n', 'x2p', 'x2n') + tuple(LEVELS)])
+    wrong = [f'{node} at {values[f"v({node})"]:.3f} V' for node, level in LEVELS.items()
+             if abs(values[f'v({node})'] - level) > LEVEL_TOLERANCE]
+    for state in ('x1', 'x2'):
+        common = 0.5 * (values[f'v({state}p)'] + values[f'v({state}n)'])
+        if abs(common - values['v(vcm)']) > 2 * LEVEL_TOLERANCE:
+            wrong.append(f'{state} common mode at {common:.3f} V')
+    if wrong:
+        raise BenchError(f'{deck} has a wrong operating point: ' + ', '.join(wrong))
 
 
 def measure(header, netlist, folder):

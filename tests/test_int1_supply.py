@@ -60,3 +60,24 @@ def test_every_frequency_is_echoed():
 def test_missing_figure_fails():
     with pytest.raises(BenchError):
         int1_supply.echoed('dm_vdd_30khz = 1e-7\n', 'dm_vss_30khz')
+
+
+def operating_point(**moved):
+    levels = {'x1p': 0.8, 'x1n': 0.8, 'x2p': 0.8, 'x2n': 0.8, 'vcm': 0.8, 'vci': 0.9, 'vcl': 0.5, 'vb01': 1.0}
+    levels.update(moved)
+    return '\n'.join(f'v({node}) = {value}' for node, value in levels.items())
+
+
+def test_levels_at_their_taps_pass():
+    int1_supply.check_levels(operating_point(), 'deck')
+
+
+@pytest.mark.parametrize('moved', [{'vci': 0.8}, {'x1p': 1.0, 'x1n': 1.0}, {'vb01': 0.9}])
+def test_a_level_off_its_tap_fails(moved):
+    with pytest.raises(BenchError):
+        int1_supply.check_levels(operating_point(**moved), 'deck')
+
+
+def test_a_missing_level_fails():
+    with pytest.raises(BenchError):
+        int1_supply.check_levels(operating_point().replace('v(vcl) = 0.5', ''), 'deck')
