@@ -550,16 +550,19 @@ def ripple_terms(plus, minus, nominal):
 
 # FIT
 
-def fit(header, netlist, folder):
+def fit(header, netlist, folder, ripple=True):
+    """Coefficients, settling and the comparator, and the supply terms unless ripple is False."""
     folder = Path(folder)
     parents = check_cells(netlist)
     cpu = 0.0
 
     waves, nominal, seconds = run_integrators(header, netlist, parents, folder)
     cpu += seconds
-    (plus, minus), seconds = run_ripple(header, netlist, parents, folder)
-    cpu += seconds
-    supply = ripple_terms(plus, minus, nominal)
+    supply = {}
+    if ripple:
+        (plus, minus), seconds = run_ripple(header, netlist, parents, folder)
+        cpu += seconds
+        supply = ripple_terms(plus, minus, nominal)
 
     # int1 is sampled as ph2 falls. x2 is sampled by the comparator as ph2 rises, 2 ns after
     # int2's phase ends, and by Cg in the rest of ph2.
@@ -588,12 +591,13 @@ def fit(header, netlist, folder):
         'settle1_ns': int1['settle_ns'],
         'settle2_ns': int2['settle_ns'],
     })
-    for name in SUPPLY_TERMS:
-        figures[f'supply_{name}'] = supply[name]['magnitude']
-        figures[f'supply_{name}_deg'] = supply[name]['phase_deg']
-        figures[f'supply_{name}_resolution'] = supply[name]['resolution']
-    figures['supply_scatter1'] = supply['scatter1']
-    figures['supply_scatter2'] = supply['scatter2']
+    if supply:
+        for name in SUPPLY_TERMS:
+            figures[f'supply_{name}'] = supply[name]['magnitude']
+            figures[f'supply_{name}_deg'] = supply[name]['phase_deg']
+            figures[f'supply_{name}_resolution'] = supply[name]['resolution']
+        figures['supply_scatter1'] = supply['scatter1']
+        figures['supply_scatter2'] = supply['scatter2']
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
     if bad:
         raise BenchError(f'no finite value for {", ".join(bad)}')

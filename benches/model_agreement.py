@@ -30,7 +30,8 @@ def transistor_deck(header, netlist, folder, dcin):
 
 
 def measure(header, netlist, folder, dcin, vdd):
-    fit_file, figures = fit(header, netlist, folder)
+    # Both runs hold vdd steady, so the ripple pair, whose terms act only on a ripple, is left out.
+    fit_file, figures = fit(header, netlist, folder, ripple=False)
 
     # TRANSISTORS
     _, cpu = run_ngspice(transistor_deck(header, netlist, folder, dcin), folder)

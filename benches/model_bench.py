@@ -54,14 +54,22 @@ def supply_entries(large):
     return entries, figures
 
 
-def fit(header, netlist, folder):
-    """Both sets of block runs at this corner, in the fit file's names."""
+def fit(header, netlist, folder, ripple=True):
+    """Both sets of block runs at this corner, in the fit file's names.
+
+    With ripple False the supply terms are not fitted and enter as zero, for runs without ripple.
+    """
     small = fit_smallsignal.fit(header, netlist, folder)
-    large = fit_transient.fit(header, netlist, folder)
+    large = fit_transient.fit(header, netlist, folder, ripple=ripple)
     entries = {name: large[name] for name in (
         'a1', 'a1_dac', 'b', 'c', 'g', 'offset1', 'tau1_ns', 'slew1_v_per_us', 'window1_ns',
         'tau2_ns', 'slew2_v_per_us', 'window2_ns', 'comparator_offset_v', 'comparator_hysteresis_v')}
-    supply, supply_figures = supply_entries(large)
+    if ripple:
+        supply, supply_figures = supply_entries(large)
+    else:
+        supply = {name: 0.0 for name in SUPPLY.values()}
+        supply.update({f'supply_{term}_deg': 0.0 for term in SUPPLY})
+        supply_figures = {}
     entries.update(supply)
     entries.update({
         'clip1_v': small['ota1_clip_v'],
@@ -79,11 +87,14 @@ def fit(header, netlist, folder):
         lines += [f'curve{stage} {swing:.6g} {gain:.6g}' for swing, gain in points]
     path = folder / 'model.fit'
     path.write_text('\n'.join(lines) + '\n')
-    figures = {f'fit_{name}': value for name, value in entries.items() if name != 'seed'}
+    # terms that were not fitted are not printed
+    figures = {f'fit_{name}': value for name, value in entries.items()
+               if name != 'seed' and (ripple or name not in supply)}
     figures.update(supply_figures)
     figures['fit_noise_inband_uv'] = small['noise_inband_uv']
-    figures['fit_supply_scatter1'] = large['supply_scatter1']
-    figures['fit_supply_scatter2'] = large['supply_scatter2']
+    if ripple:
+        figures['fit_supply_scatter1'] = large['supply_scatter1']
+        figures['fit_supply_scatter2'] = large['supply_scatter2']
     figures['fit_cpu_s'] = small['cpu_s'] + large['cpu_s']
     return path, figures
 
