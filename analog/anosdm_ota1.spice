@@ -7,15 +7,21 @@ xmbn ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=
 * NMOS mirror into the PMOS diode, 20 uA
 xmbp pd ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpd pdx pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the diode's own cascode keeps its drain at the loads' level, so the 3 to 1 ratio holds when cold
+* the diode's own cascode keeps its drain at the loads' level, so the load ratio holds when cold
 xmpdc pd pc pdx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * PMOS cascode bias, 10 uA into a quarter-width diode sets VSG about 2 Vdsat above the loads
 xmbc pc ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpc pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* NMOS cascode bias, a narrow diode on a regular-threshold one, so the pair keeps its drain headroom at vci
+* NMOS cascode bias, a replica of the cascode at its length and a higher density, on a regular-threshold
+* diode, so the pair keeps its drain headroom at vci
 xmpn nc2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2 nc2 nc2 nc1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn2 nc2 nc2 nc1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn1 nc1 nc1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cascode-node sink bias: a copy of the PMOS diode and its cascode, 20 uA, so the sinks follow the loads
+xmsf nskx pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsfc nsk pc nskx vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L 8 at 2.7 uA/um, strongly inverted, and 7.5 um wide, so no narrow-width shift enters the ratio
+xmsd nsk nsk vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=8 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
 * FIRST STAGE
 * tail 140 uA, ratio 7 to the input diode, L 2 so it keeps 80 mV above Vdsat over vci +-0.1 V
@@ -23,13 +29,23 @@ xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=112 l=2 ad=32.5 as=32.5 pd=224.6 p
 * pair 96 um2 each for 1/f noise, lvt and wide for a low VGS, which leaves the tail its headroom
 xm1 a1 sump tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 ad=27.8 as=27.8 pd=192.6 ps=192.6
 xm2 a2 sumn tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 ad=27.8 as=27.8 pd=192.6 ps=192.6
-xm3 o1 nc2 a1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm4 o2 nc2 a2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* loads 45 uA each, so the CMFB injects its nominal 20 uA per side and the output common mode centres
-xm5 p1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.2 l=1 ad=5.28 as=5.28 pd=37 ps=37
-xm6 p2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.2 l=1 ad=5.28 as=5.28 pd=37 ps=37
-xm7 o1 pc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xm8 o2 pc p2 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.6 ps=48.6
+* cascodes 150 uA each at 1.5 uA/um and L 0.25, gm/ID 21: gm3 3.1 mS puts gm3/(Cc + C_a1) at 2.6
+* times the hold-phase crossing
+xm3 o1 nc2 a1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 ad=29 as=29 pd=200.6 ps=200.6
+xm4 o2 nc2 a2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 ad=29 as=29 pd=200.6 ps=200.6
+* sinks take 102 uA, the cascode current above the pair's share plus the CMFB's 20 uA. 0.37 V of
+* Vdsat keeps their gm low and leaves them in saturation at fast_hot with the bias 1.5 times up.
+xms1 a1 nsk vss vss sky130_fd_pr__nfet_01v8 w=37.3 l=8 ad=10.8 as=10.8 pd=75.18 ps=75.18
+xms2 a2 nsk vss vss sky130_fd_pr__nfet_01v8 w=37.3 l=8 ad=10.8 as=10.8 pd=75.18 ps=75.18
+* loads 150 uA each, the cascode current; the sink width centres the CMFB injection at 20 uA
+xm5 p1 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.5 l=1 ad=16.7 as=16.7 pd=115.6 ps=115.6
+xm6 p2 pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=57.5 l=1 ad=16.7 as=16.7 pd=115.6 ps=115.6
+xm7 o1 pc p1 vdd sky130_fd_pr__pfet_01v8_lvt w=75.6 l=0.5 ad=21.9 as=21.9 pd=151.8 ps=151.8
+xm8 o2 pc p2 vdd sky130_fd_pr__pfet_01v8_lvt w=75.6 l=0.5 ad=21.9 as=21.9 pd=151.8 ps=151.8
+* 150 fF on each first-stage output damps the pole pair of the loop through Cc, which cuts the noise
+* that the summing node sees between 100 and 500 MHz
+xcd1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcd2 o2 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * LEVEL SHIFT
 * C_SH 1 pF, five times the second-stage gate
@@ -56,20 +72,19 @@ xsb2g b2b ph2 g10 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 xsb2h b2b ph2b g10 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SECOND STAGE
-* 150 uA each at the vbn2 replica density of 2.5 uA/um, L 0.5
-xm9 outn g9 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xm10 outp g10 vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* loads 150 uA, ratio 7.5 to the PMOS diode, L 1 for gain
-xm11 outn pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xm12 outp pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* 110 uA each at the vbn2 replica density of 2.5 uA/um, L 0.5. Less current slews the largest step
+* late at slow_cold and rings after it; more raises the noise near 300 MHz.
+xm9 outn g9 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.8 as=12.8 pd=88.58 ps=88.58
+xm10 outp g10 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.8 as=12.8 pd=88.58 ps=88.58
+* loads 110 uA, ratio 5.5 to the PMOS diode, L 1 for gain
+xm11 outn pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 ad=12.8 as=12.8 pd=88.58 ps=88.58
+xm12 outp pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44 l=1 ad=12.8 as=12.8 pd=88.58 ps=88.58
 
-* MILLER COMPENSATION WITH A NULLING RESISTOR
-* Cc 2.1 pF sets the bandwidth. Rz 0.7 kohm sits above 1/(k gm9) at every corner, so the zero stays in the
-* left half-plane, and low enough that the hold-phase shelf above the zero stays 6 dB under unity when cold
-xcc1 outn cz1 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xrz1 cz1 o1 vss sky130_fd_pr__res_high_po_1p41 l=1.8
-xcc2 outp cz2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xrz2 cz2 o2 vss sky130_fd_pr__res_high_po_1p41 l=1.8
+* COMPENSATION AT THE CASCODE NODES
+* Cc 2.85 pF from each output to the cascode source of its own path, bottom plate on the output. It sets
+* the summing node's noise and a crossing near 45 MHz.
+xcc1 a1 outn sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
+xcc2 a2 outp sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
 
 * INTEGRATING CAPACITORS
 * Ci1 2.5 pF for a1 = Cs1/Ci1 = 0.4
