@@ -136,6 +136,135 @@ The in-band error on x1 is the summing node's noise times 1 + (Ct + Cg)/Cs1, whe
 node with its switch junctions (1.09 to 1.13 as measured at the three corners), and the noise bench counts
 the kT/C of both phases.
 
+7. Compensation at the cascode nodes restored
+---------------------------------------------
+
+Both OTAs are compensated at the first stage's cascode nodes again, as the specification names it. Each Cc
+(2.85 pF in OTA1, 0.54 pF in OTA2) runs from an output to the cascode source on its own path, with its
+bottom plate on the output. The return ratio of the held integrator peaks near the pole pair of the loop
+through Cc at about the crossing over the cascode pole gm3/(Cc + C_a1), and the load does not change that
+height, so the hold phase needs no extra load. The cascode pole is placed at 2.3 to 2.7 times the
+hold-phase crossing, which keeps that peak 7.3 to 8.5 dB under unity at every corner.
+
+Change:
+
+- The OTA1 cascodes carry 150 uA each (100/0.25 um, gm/ID 21, gm3 3.1 mS) and the OTA2 cascodes 27 uA. The
+  extra current enters each first-stage output through wider PMOS loads and leaves the cascode node through
+  a long NMOS sink at 0.37 V of Vdsat. PMOS sources into the cascode node would lower the cascode current,
+  not raise it. The sinks are biased from a copy of the PMOS diode, so the CMFB keeps injecting its nominal
+  current at every corner.
+- A 150 fF MIM on each first-stage output of OTA1 damps the pole pair, which cuts the summing node's noise
+  between 100 and 500 MHz and its total by about 4%.
+- OTA1's second stage runs at 110 uA nominal instead of 150 uA. The changes add 0.18 mA in all, 0.14 mA of
+  it in OTA1, so the typical supply current is 0.928 mA.
+- OTA2's MIMs all have their bottom plates on the low-impedance side. OTA1's C_SH, C_B, CMFB capacitors and
+  Ci1 keep their plate order until the layout is redrawn.
+
+The two designs on the same benches are below. The Miller figures are from ``signoff sim`` runs of the
+project's configuration, that is the extracted drawn OTA1 and the OTA2 schematic. The cascode-node figures
+are from the same benches on the schematics, OTA1 carrying the node capacitances of the Miller layout's
+extraction as estimated loads, OTA2 its own estimated wire loads. Corners are typical, slow_cold and
+fast_hot, in that order. The attempts that led here, and why the first three were not kept, are in the
+note on compensation at the cascode nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Miller, extracted OTA1
+     - Cascode node, schematic with estimated loads
+   * - OTA1 phase margin, integrating phase (deg)
+     - ``ota1_loop``
+     - 76.6 / 89.7 / 69.9
+     - 80.7 / 84.9 / 79.5
+   * - OTA1 phase margin, hold phase (deg)
+     - ``ota1_loop``
+     - 80.5 / 91.0 / 71.2
+     - 78.1 / 78.7 / 77.3
+   * - OTA1 crossings, integrating and hold (MHz)
+     - ``ota1_loop``
+     - 52.6 / 56.2 / 49.3 and 74.4 / 82.4 / 68.8
+     - 43.4 / 46.1 / 41.7 and 60.8 / 63.0 / 58.5
+   * - OTA1 hold-phase gain margin (dB)
+     - ``ota1_loop``
+     - 16.9 / 13.7 / 16.8
+     - 8.5 / 8.4 / 8.5
+   * - OTA2 phase margin, integrating phase (deg)
+     - ``ota2_loop``
+     - 84.3 / 95.1 / 78.8
+     - 86.1 / 92.3 / 84.7
+   * - OTA2 phase margin, hold phase (deg)
+     - ``ota2_loop``
+     - 87.0 / 96.0 / 77.9
+     - 80.3 / 80.7 / 79.9
+   * - OTA2 hold-phase gain margin (dB)
+     - ``ota2_loop``
+     - 17.3 / 15.0 / 19.8
+     - 7.7 / 7.3 / 8.1
+   * - Unity-gain crossings, both OTAs and phases
+     - ``ota1_loop``, ``ota2_loop``
+     - 1 everywhere
+     - 1 everywhere
+   * - OTA1 output common-mode error (mV)
+     - ``ota1_loop``
+     - -0.2 / +9.2 / -13.8
+     - +0.3 / +4.0 / -9.6
+   * - Settling, step of 0.48 V (ns)
+     - ``int1_settle``
+     - 29.9 / 41.3 / 16.6
+     - 30.8 / 43.2 / 22.3
+   * - Settling, largest swing (ns)
+     - ``int1_settle``
+     - 59.2 / 50.5 / 19.4
+     - 43.9 / 44.7 / 25.8
+   * - OTA1 gain at 0.45 V per side (dB)
+     - ``ota1_ac``
+     - 94.9 / 92.3 / 94.3
+     - 86.8 / 83.5 / 86.8
+   * - Summing-node white noise (uV rms)
+     - ``noise``
+     - 115.0 / 116.6 / 131.8
+     - 130.4 / 131.2 / 148.8
+   * - In-band input noise (uV rms)
+     - ``noise``
+     - 18.7 / 18.0 / 21.4
+     - 20.9 / 20.2 / 23.8
+   * - Supply current, typical (mA)
+     - ``modulator_dc``
+     - 0.750
+     - 0.928
+   * - Summing-node error per volt on vdd, typical, at 30 kHz, 300 kHz, 1 MHz, 2.5 MHz
+     - ``int1_supply``
+     - 7.2e-8, 1.0e-6, 4.1e-6, 1.2e-5
+     - 2.2e-8, 2.8e-7, 1.2e-6, 4.5e-6
+   * - The same per volt on vss
+     - ``int1_supply``
+     - 7.9e-8, 2.5e-6, 4.5e-6, 2.9e-5
+     - 1.3e-7, 1.3e-6, 7.8e-6, 5.6e-5
+   * - The same on vdd, mismatch sample 1
+     - ``int1_supply``
+     - 1.6e-5, 1.6e-5, 1.4e-5, 1.1e-5
+     - 1.7e-4, 1.7e-4, 1.6e-4, 1.2e-4
+   * - The same on vss, mismatch sample 1
+     - ``int1_supply``
+     - 1.3e-5, 1.9e-5, 3.8e-5, 3.1e-5
+     - 2.8e-4, 1.9e-4, 4.1e-4, 7.0e-4
+
+The cascode-node design meets every row at every corner on these benches, and its DC means stay within
+0.01 at both inputs at every corner and over two mismatch samples (``modulator_dc``). The cascode-node design
+settles its largest step 15 ns sooner at typical, and its common mode settles from a kick in 8 ns
+against 33 to 36 ns (``ota1_loop``). It costs 0.18 mA, about 12% more summing-node noise (0.1 dB of SNDR against the
+quantization noise) and the hold-phase gain margin, which falls from 14 to 20 dB to 7 to 8.5 dB. A
+mismatch sample draws differently in the two netlists, so one sample compares them only roughly. In the
+second sample the cascode-node design reads 7.3e-5 to 1.0e-4 per volt on vdd and 8.5e-5 to 3.6e-4 on
+vss, the Miller design 1.2e-4 on vdd and 4.6e-5 to 1.5e-4 on vss. We have not traced the route. The cascode-node
+design's first-stage branches carry three times the current of the Miller design's, and moving its
+damping capacitors from vss to between o1 and o2 left both samples as they were. The row on 30 kHz ripple (4e-4) holds in every sample of either design.
+
+Until OTA1 is redrawn, the drawn layout is still the Miller OTA, so its LVS against the schematic fails
+and every bench that uses the drawn OTA1 simulates the Miller design.
+
 Unchanged
 ---------
 
