@@ -19,7 +19,7 @@ FS = 5.12e6
 RECORD = 65536
 WARMUP = 1024
 SIGNAL_BIN = 127
-BINS = range(113, 142, 2)
+BINS = range(113, 142, 2)            # the odd bins near 10 kHz of the datasheet's spread
 RIPPLE_MV = 20.0
 RIPPLE_HZ = 30e3
 SEEDS = range(1, 9)                  # noise seeds of the model at the bench's bin
@@ -147,21 +147,15 @@ def measure(header, netlist, folder):
     start = child_cpu()
     binary = compile_model(folder)
 
-    # SPREAD OVER THE BINS
-    for signal_bin in BINS:
-        bits = tone_record(binary, fit_file, folder, signal_bin)
-        figures[f'sndr_bin{signal_bin}_db'] = sndr_db(bits, signal_bin)
-        if signal_bin == SIGNAL_BIN:
-            figures['spur_quiet_dbfs'] = largest_spur(bits, SIGNAL_BIN)[0]
-    figures['sndr_worst_bin_db'] = min(figures[f'sndr_bin{k}_db'] for k in BINS)
-
     # SNDR AT THE MODEL BENCH'S BIN, WORST OF THE NOISE SEEDS
+    # The spread over the other bins near 10 kHz is a datasheet sweep, made from the same fit by make
+    # datasheet, since it moves no row.
     sndr = []
     for seed in SEEDS:
+        bits = tone_record(binary, fit_file, folder, SIGNAL_BIN, seed=seed)
         if seed == SEEDS[0]:
-            value = figures[f'sndr_bin{SIGNAL_BIN}_db']
-        else:
-            value = sndr_db(tone_record(binary, fit_file, folder, SIGNAL_BIN, seed=seed), SIGNAL_BIN)
+            figures['spur_quiet_dbfs'] = largest_spur(bits, SIGNAL_BIN)[0]
+        value = sndr_db(bits, SIGNAL_BIN)
         figures[f'sndr_seed{seed}_db'] = value
         sndr.append(value)
     figures.update(seed_summary(sndr))

@@ -146,6 +146,14 @@ def sweep_amplitude(binary, fit):
     return np.array(AMPLITUDES_DBFS, dtype=float), np.array(sndr)
 
 
+def sweep_bins(binary, fit, name):
+    """SNDR at each of the odd bins near 10 kHz, with the fit's own noise seed."""
+    folder = SWEEPS / f'bins_{name}'
+    folder.mkdir(parents=True, exist_ok=True)
+    return [sndr_db(model_bench.tone_record(binary, fit, folder, signal_bin), signal_bin)
+            for signal_bin in BINS]
+
+
 def sweep_ripple(binary, fit, name):
     folder = SWEEPS / 'ripple'
     folder.mkdir(parents=True, exist_ok=True)
@@ -312,7 +320,6 @@ def main():
     # every input before any plot, so a missing one leaves no partial set
     sndr_floor = limit('model_sndr', 'min')
     spur_ceiling = limit('supply_spur', 'max')
-    bin_names = [f'sndr_bin{k}_db' for k in BINS]
     typical = run_folder('model_typical', 'model', 'typical')
     # the spectrum and the sweeps use the fit's own noise seed, the first of the bench's seeds
     seed_name = f'sndr_seed{model_bench.SEEDS[0]}_db'
@@ -322,21 +329,18 @@ def main():
     if abs(spectrum_sndr - sndr_typical) > AGREEMENT_DB:
         raise DatasheetError(f'bin{SIGNAL_BIN}.txt gives {spectrum_sndr:.3f} dB, but the run printed '
                              f'{sndr_typical:.3f} dB')
-    by_corner = {}
-    for corner in CORNERS:
-        figures = printed(run_folder(f'model_{corner}', 'model', corner), bin_names)
-        by_corner[corner] = [figures[name] for name in bin_names]
-    fits = {name: model_fit(name) for name in ('typical',) + SAMPLES}
+    fits = {name: model_fit(name) for name in CORNERS + SAMPLES}
     curves = {corner: loop_curve(corner) for corner in CORNERS}
 
     SWEEPS.mkdir(parents=True, exist_ok=True)
     binary = model_bench.compile_model(SWEEPS)
+    by_corner = {corner: sweep_bins(binary, fits[corner], corner) for corner in CORNERS}
     amplitudes, sndr = sweep_amplitude(binary, fits['typical'])
     again = sndr[list(amplitudes).index(-6)]
     if abs(again - sndr_typical) > AGREEMENT_DB:
         raise DatasheetError(f'the model gives {again:.3f} dB at -6 dBFS now, but the typical run printed '
                              f'{sndr_typical:.3f} dB; the runs are older than the model')
-    ripple = {name: sweep_ripple(binary, fit, name) for name, fit in fits.items()}
+    ripple = {name: sweep_ripple(binary, fits[name], name) for name in ('typical',) + SAMPLES}
 
     plot_spectrum(spectrum_bits, spectrum_sndr)
     plot_amplitude(amplitudes, sndr)
