@@ -302,3 +302,201 @@ Miller compensation (Q1 to Q6). Earlier findings on the repair plan itself are C
      - minor
      - Stated as 1/(k gm9).
      - ``ota1_loop`` at every corner.
+
+Review of the later work
+------------------------
+
+The plan's later sections (the sinc3 decimator, the narrow-band setting and compensation at the cascode
+node) went to a reviewer who had no part in them, with the requirements and the whole plan. Cases were
+worked with the ideal loop and a bit-exact model of the decimator, and no circuit was simulated. No
+requirement was eased. The decimator, its logic fault and the narrow setting are not built yet, so D1 to
+D3 are fixes to the plan only. They stay on ``signoff/pending`` under ``bandwidth_setting``,
+``sinc3_decimator``, ``fault_logic`` and ``anosdm:spec:decimator_*``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The narrow setting gated Cg on ph1d and ph2d, which also drive the input switches, the DAC selects
+       (s1p = ph2d AND y1) and the non-overlap latch of the clock generator (a2 = NOR(clkp, ph1d)).
+       Holding ph1d high stops ph2, and holding ph2d low opens the loop.
+     - serious
+     - Cg gets phase pairs of its own (ph1d OR narrow, ph2d AND NOT narrow, with their complements) from
+       anosdm_dacctl on new int1 ports, and narrow is registered on a clk edge.
+     - Not built (``bandwidth_setting``). The plan runs the resonator bench with narrow high (g near 0)
+       and low (g as now) and ``modulator_dc`` with narrow high at every corner, and leaves
+       ``clockgen_phases`` as it is.
+   * - D2
+     - With a free-running counter, a change from R = 256 to 64 one to three bits after a count of 63, 127
+       or 191 leaves a stale third-integrator value in the oldest comb register. Nine of the 256 change
+       phases then give a wrong word with valid high, and one change in each direction finds it 3.5% of
+       the time.
+     - moderate
+     - A change of narrow restarts the counter and clears the combs.
+     - Not built (``sinc3_decimator``). The plan's bench changes narrow at every counter phase in both
+       directions, and ``decimator_failures`` counts the wrong words.
+   * - D3
+     - A flow script that runs its own STA prints setup and hold only, so the recovery and removal of the
+       asynchronous reset are never judged.
+     - serious
+     - No configuration of kind block is added, because logic follows the project's rule of command
+       benches without corners that print the flow's own figures. The SDC sets the 5% derate and keeps
+       the recovery and removal checks enabled (the default of this OpenSTA), so the flow's final timing
+       carries them and the script only reads the flow's reports.
+     - Not built (``sinc3_decimator``). The rows ``decimator_setup_slow``, ``decimator_setup_fast``,
+       ``decimator_hold_slow`` and ``decimator_hold_fast``, and the reset test in Icarus
+       (``decimator_reset``).
+   * - D4
+     - Compensation at the cascode node had been dropped for Miller compensation with nothing on the
+       pending list, although the plan's own figures put it within reach. A gm3 of about 2.4 mS, 2.7
+       times the Miller design's, costs 100 to 230 uA, for 0.85 to 0.98 mA against the 1.0 mA row.
+     - serious
+     - The topology stays on the pending list until it lands or three recorded attempts show it out of
+       reach. The cascode's gm/ID is chosen for the margin of the supply row and its extra current
+       sources for low noise. Both OTA schematics now compensate at the cascode nodes, after four
+       recorded attempts (see the note on compensation at the cascode nodes, restored).
+     - The OTA rows of both phases, ``int1_settle``, ``noise`` and the supply current of
+       ``modulator_dc`` on the cascode-node schematics with estimated loads, set beside the Miller
+       design in the comparison table of the plan's changes (Compensation at the cascode nodes
+       restored). The drawn OTA1 is still the Miller layout, whose LVS against the schematic fails, so
+       the topology stays on ``signoff/pending`` under ``cascode_compensation`` until OTA1 is redrawn.
+   * - D5
+     - The last clean-clone CI run took 29 min 43 s, 17 s under the aim, and the decimator's flow, the
+       reset test and the narrow runs add to it.
+     - moderate
+     - One fit per corner serves both settings, the whole-modulator runs are made cheaper first, and
+       every added run is counted. The whole-modulator runs now use device bypass with a 2 ns step limit
+       between edges. At typical with the extracted OTA1 a ``modulator_dc`` run fell from 343 to 206
+       CPU-s with the same means (see the note on where the whole-modulator run spends its time).
+     - The CPU and wall time of a clean-clone CI run, recorded with each set of results. The last one
+       recorded, of commit ae5c249, precedes the cheaper runs.
+
+Review of the built modulator
+-----------------------------
+
+The design at commit eab9bf3 was reviewed once it met every row of the specification. Its clean-clone
+CI was run again, the first OTA's schematic, layout script and extraction were read, and the noise and
+SNDR figures were recomputed by other means (a hand calculation from the netlist, copies of the noise
+deck and periodograms of the model's bitstream). Layout figures come from the extraction of the drawn
+OTA1 at that commit.
+
+OTA1 has not been redrawn yet. The layout script still draws the Miller OTA1 that was reviewed, so the
+layout fixes of B1 to B4 and the centroid assertions of B5 come with the redraw. Until then
+``int1_supply_vdd`` and ``int1_supply_vss`` judge the reviewed layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The pair's p+ guard ring is also the vss return of the bias mirror (about 190 uA) and, through the
+       core ring, of the second stage and the CMFB diode (over 300 uA). The switch ring is joined to the
+       core ring in metal, there is no quiet tie and no n-well ring, and the capacitors lie over untied
+       substrate. sump and sumn see 6.41 and 7.14 fF to vss, so substrate noise reaches the input
+       differentially.
+     - serious
+     - The redrawn OTA1 gives the pair, the switches and the core guard rings and supply returns of their
+       own.
+     - ``int1_supply_vdd`` and ``int1_supply_vss`` (``int1_supply`` on the extracted OTA1 at typical),
+       where ripple on vss moves the chip against the board's references as ground bounce and substrate
+       noise do.
+   * - B2
+     - C_SH has its bottom plate (met3) on g9 and g10, so 17 fF of g9's 37 fF goes to the substrate,
+       which divides the level shift and couples substrate noise to the second-stage gate. C_B's bottom
+       plate is switched onto g9 in ph2, and Cc's sits on the Rz side, not on the output. Only Ci1 is
+       the right way round.
+     - serious
+     - Every MIM has its bottom plate on the low-impedance side. OTA2's schematic is so. In OTA1's
+       schematic Cc (now at the cascode node) and Ci1 have it on the output, while C_SH, C_B and the
+       CMFB capacitors keep their plate order until the layout is redrawn.
+     - LVS of the ``ota1`` configuration against the plate order of ``analog/anosdm_ota1.spice``. The
+       kit's LVS setup declares no permutation for cap_mim_m3_1, so LVS tells the plates apart.
+   * - B3
+     - Only the pair is matched. The CMFB injectors into a1 and a2 sit at opposite ends of their row
+       (centroids -5.04 and +5.04 um), the loads m5 and m6 are separate two-finger islands without
+       dummies, and every bias trunk runs on one side. g10 sees 1.57 fF to vcl against 0.14 fF for g9,
+       g9 sees 1.31 fF to cd against none for g10, and sumn 0.62 fF to ib against 0.23 fF. Mismatch
+       between the halves is the plan's first route for supply ripple.
+     - serious
+     - The redrawn OTA1 places the pair, the loads and the injectors in common-centroid rows with
+       dummies, and runs the bias trunks alike past both halves.
+     - The layout script asserts the common centroid of each array, ``tests/test_layout_centroid.py``
+       (a reordered finger list must fail), and ``int1_supply_vdd`` and ``int1_supply_vss``.
+   * - B4
+     - sump runs 36.05 um and sumn 33.37 um, side by side, with sumn's drops crossing sump. Ci1 and C_SH
+       are single plates per side 91 and 102 um apart, mirrored but not common-centroid, with no unit
+       cells or dummy plates.
+     - serious
+     - Summing-node routes of equal length, and Ci1 and C_SH as common-centroid arrays of unit cells
+       with dummy plates.
+     - The layout script's centroid assertions on the Ci1 and C_SH arrays,
+       ``tests/test_layout_centroid.py``, and the ``int1_supply`` rows.
+   * - B5
+     - Nothing measured the layout's asymmetry. LVS merges fingers and the script asserted no centroid
+       (AAAABBBB would pass every check), the extraction is capacitance only, and the drawn
+       configuration's row is DC gain, which wiring capacitance cannot move.
+     - serious
+     - Rows on the drawn halves' asymmetry, and centroid assertions in the layout script.
+     - ``int1_supply_vdd`` and ``int1_supply_vss``, at most 4e-4 V/V at 30 kHz on the extracted OTA1
+       without mismatch, and ``tests/test_layout_centroid.py``.
+   * - B6
+     - The transient fit resolved only 2.8e-3 per volt (reltol over a 50 mV step). An additive coupling
+       at that floor puts 20 mV of ripple at -83 dBFS, 3 dB from the stretch limit, so the -90 dBFS of
+       ``supply_spur`` rested on the .ac of the held circuit, which cannot see charge injected by
+       vdd-high clocks. Two modulation terms under the floor (supply_a1_per_v -1.1e-4,
+       supply_dac_per_v 8.3e-4) were used as if resolved, and the additive term's phase was dropped.
+     - serious
+     - Two clocked runs of both integrators with ripple of opposite sign on vdd at 427 kHz, fitted for
+       the magnitude and phase of each term. A term under its resolution (three standard errors) enters
+       the model at the resolution, with the phase that was read (see the note on the supply coupling
+       of the model under its fit's resolution).
+     - ``supply_resolution`` and ``supply_resolution_mismatch``, at most 300 ppm, from the ripple fit of
+       ``benches/fit_transient.py``. ``tests/test_supply_fit.py`` plants a sampling capacitor on vdd at
+       each integrator and must recover it within 10% and at its phase.
+   * - B7
+     - A noiseless 50 ohm source in the sampling loop left the switches R_sw/(R_sw + 50) of kT/C, and the
+       ph2 noise was read as the summing-node voltage, which the OTA holds, not as the charge that leaves
+       Cs1. The bench read 18.7 uV in band (typical, extracted OTA1, CI run of ae5c249) where a hand
+       calculation from the netlist gives 20.1 to 21.6 uV, and the model inherited it.
+     - moderate
+     - Both phases read charge through a 0 V source beyond the closed top-plate switch, ph1 is fed by an
+       ideal source, and the white noise is integrated to 1 THz (see the note on the noise bench's
+       under-read kT/C).
+     - ``input_noise``. ``tests/test_noise_referral.py`` runs the bench's own deck on ideal 100 ohm
+       switches, where both phases must read kT (Cs1 + Ct) within 2%.
+   * - B8
+     - ``model_sndr`` was one noise realization. Seeds 2 to 9 give 72.80 to 73.98 dB (mean 73.34,
+       sigma 0.35) against 73.55 dB for seed 1 (model, typical), and the worst of the 15 bins lies about
+       2 sigma above 72 dB.
+     - serious
+     - ``model_sndr`` reads the worst of eight noise seeds at bin 127, and the model bench prints their
+       mean and spread beside it.
+     - ``model_sndr`` (``sndr_db`` of ``benches/model_bench.py``), the worst-seed test in
+       ``tests/test_supply_fit.py`` and the seed test in ``tests/test_model.py``.
+   * - B9
+     - The supply fit referred OTA2's coupling with b = 0.625 and c = 0.5 typed in, while the same run
+       fitted 0.632 and 0.5045. The clip levels were points of a typed grid, and clip2 was its top
+       (0.75 V) with 82.8 dB of gain still there.
+     - moderate
+     - The supply fit takes b and c from the same run. Each clip level is interpolated where the gain
+       falls to 62 dB, and the gain sweep goes on past the bench's grid in 50 mV steps until it does.
+     - The model bench prints ``fit_b``, ``fit_c``, ``fit_clip1_v`` and ``fit_clip2_v``.
+       ``tests/test_model.py`` checks the interpolation, the error for a curve that never falls to
+       62 dB and the sweep past the grid.
+   * - B10
+     - Miller compensation with a nulling resistor stood where the specification names the cascode node,
+       with no pending row.
+     - serious
+     - As D4.
+     - As D4.
