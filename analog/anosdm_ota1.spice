@@ -48,12 +48,15 @@ xcd1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcd2 o2 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * LEVEL SHIFT
-* C_SH 1 pF, five times the second-stage gate
-xcsh1 o1 g9 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcsh2 o2 g10 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* C_B 400 fF, refreshed to vb01 - vbn2 in ph1 and placed across C_SH in ph2
-xcb1 b1t b1b sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcb2 b2t b2b sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* C_SH 1 pF, five times the second-stage gate, as two units per side for a common-centroid quad. The
+* top plate is on the gate side, so the bottom plate's substrate capacitance loads o1 and not g9.
+xcsh1a g9 o1 sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
+xcsh1b g9 o1 sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
+xcsh2a g10 o2 sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
+xcsh2b g10 o2 sky130_fd_pr__cap_mim_m3_1 w=15.51 l=15.51
+* C_B 400 fF, refreshed to vb01 - vbn2 in ph1 and placed across C_SH in ph2, top plate on the gate side
+xcb1 b1b b1t sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcb2 b2b b2t sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xsb1a b1t ph1 vb01 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb1b b1t ph1b vb01 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb1c b1b ph1 vbn2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -87,16 +90,18 @@ xcc1 a1 outn sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
 xcc2 a2 outp sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
 
 * INTEGRATING CAPACITORS
-* Ci1 2.5 pF for a1 = Cs1/Ci1 = 0.4
-xci1 sump outp sky130_fd_pr__cap_mim_m3_1 w=34.8 l=34.8
-xci2 sumn outn sky130_fd_pr__cap_mim_m3_1 w=34.8 l=34.8
+* Ci1 2.5 pF for a1 = Cs1/Ci1 = 0.4, two units per side in a common-centroid quad
+xci1a sump outp sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
+xci1b sump outp sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
+xci2a sumn outn sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
+xci2b sumn outn sky130_fd_pr__cap_mim_m3_1 w=24.56 l=24.56
 
 * COMMON-MODE FEEDBACK
-* sense capacitors 200 fF and refresh capacitors 100 fF
-xcm1 outp cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcm2 outn cms sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcr1 r1t r1b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcr2 r2t r2b sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* sense capacitors 200 fF and refresh capacitors 100 fF, top plates on the CMFB pair's gate side
+xcm1 cms outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcm2 cms outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcr1 r1b r1t sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcr2 r2b r2t sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xsr1a r1t ph1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsr1b r1t ph1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsr1c r1b ph1 vcl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -364,8 +364,7 @@ D3 are fixes to the plan only. They stay on ``signoff/pending`` under ``bandwidt
      - The OTA rows of both phases, ``int1_settle``, ``noise`` and the supply current of
        ``modulator_dc`` on the cascode-node schematics with estimated loads, set beside the Miller
        design in the comparison table of the plan's changes (Compensation at the cascode nodes
-       restored). The drawn OTA1 is still the Miller layout, whose LVS against the schematic fails, so
-       the topology stays on ``signoff/pending`` under ``cascode_compensation`` until OTA1 is redrawn.
+       restored). The OTA1 rows are judged on the extraction of the redrawn cascode-node layout.
    * - D5
      - The last clean-clone CI run took 29 min 43 s, 17 s under the aim, and the decimator's flow, the
        reset test and the narrow runs add to it.
@@ -386,9 +385,8 @@ SNDR figures were recomputed by other means (a hand calculation from the netlist
 deck and periodograms of the model's bitstream). Layout figures come from the extraction of the drawn
 OTA1 at that commit.
 
-OTA1 has not been redrawn yet. The layout script still draws the Miller OTA1 that was reviewed, so the
-layout fixes of B1 to B4 and the centroid assertions of B5 come with the redraw. Until then
-``int1_supply_vdd`` and ``int1_supply_vss`` judge the reviewed layout.
+OTA1 has since been redrawn for the cascode-node schematic, and the fixes of B1 to B5 are in that
+layout.
 
 .. list-table::
    :header-rows: 1
@@ -406,8 +404,10 @@ layout fixes of B1 to B4 and the centroid assertions of B5 come with the redraw.
        substrate. sump and sumn see 6.41 and 7.14 fF to vss, so substrate noise reaches the input
        differentially.
      - serious
-     - The redrawn OTA1 gives the pair, the switches and the core guard rings and supply returns of their
-       own.
+     - Every NMOS band of the redrawn OTA1 has its own p+ ring. The pair's ring carries no current and
+       meets the mirror's ring at one point, and the sinks, the second stage with the CMFB diode and the
+       switches each return to the vss pin on their own met3. The capacitor arrays have dummy rings on
+       vss.
      - ``int1_supply_vdd`` and ``int1_supply_vss`` (``int1_supply`` on the extracted OTA1 at typical),
        where ripple on vss moves the chip against the board's references as ground bounce and substrate
        noise do.
@@ -417,9 +417,9 @@ layout fixes of B1 to B4 and the centroid assertions of B5 come with the redraw.
        plate is switched onto g9 in ph2, and Cc's sits on the Rz side, not on the output. Only Ci1 is
        the right way round.
      - serious
-     - Every MIM has its bottom plate on the low-impedance side. OTA2's schematic is so. In OTA1's
-       schematic Cc (now at the cascode node) and Ci1 have it on the output, while C_SH, C_B and the
-       CMFB capacitors keep their plate order until the layout is redrawn.
+     - Every MIM has its bottom plate on the low-impedance side, in both OTA schematics and in the
+       redrawn OTA1. C_SH, C_B and the CMFB refresh and sense capacitors have their top plates on the
+       gate side, Cc and Ci1 their bottom plates on the output.
      - LVS of the ``ota1`` configuration against the plate order of ``analog/anosdm_ota1.spice``. The
        kit's LVS setup declares no permutation for cap_mim_m3_1, so LVS tells the plates apart.
    * - B3
@@ -430,7 +430,7 @@ layout fixes of B1 to B4 and the centroid assertions of B5 come with the redraw.
        between the halves is the plan's first route for supply ripple.
      - serious
      - The redrawn OTA1 places the pair, the loads and the injectors in common-centroid rows with
-       dummies, and runs the bias trunks alike past both halves.
+       dummies, and doubles every bias trunk about the pair's axis.
      - The layout script asserts the common centroid of each array, ``tests/test_layout_centroid.py``
        (a reordered finger list must fail), and ``int1_supply_vdd`` and ``int1_supply_vss``.
    * - B4
@@ -438,8 +438,9 @@ layout fixes of B1 to B4 and the centroid assertions of B5 come with the redraw.
        are single plates per side 91 and 102 um apart, mirrored but not common-centroid, with no unit
        cells or dummy plates.
      - serious
-     - Summing-node routes of equal length, and Ci1 and C_SH as common-centroid arrays of unit cells
-       with dummy plates.
+     - The summing-node tracks swap sides at the pair's centre and leave it at mirrored points for
+       mirrored feeds into the Ci1 array. Ci1 and C_SH are cross-coupled quads of unit cells inside
+       dummy rings.
      - The layout script's centroid assertions on the Ci1 and C_SH arrays,
        ``tests/test_layout_centroid.py``, and the ``int1_supply`` rows.
    * - B5
