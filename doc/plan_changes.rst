@@ -157,8 +157,15 @@ Change:
   between 100 and 500 MHz and its total by about 4%.
 - OTA1's second stage runs at 110 uA nominal instead of 150 uA. The changes add 0.18 mA in all, 0.14 mA of
   it in OTA1, so the typical supply current is 0.928 mA.
-- OTA2's MIMs all have their bottom plates on the low-impedance side. OTA1's C_SH, C_B, CMFB capacitors and
-  Ci1 keep their plate order until the layout is redrawn.
+- Every MIM of both OTAs has its bottom plate on the low-impedance side. C_SH, C_B and the CMFB refresh and
+  sense capacitors have their top plates on the gate side, Cc and Ci1 their bottom plates on the output.
+- OTA1 is redrawn for this schematic (see the note on matched halves in the drawn first OTA), and its
+  schematic lists each device as the drawn fingers, since the kit's models are binned by finger width.
+- On the extracted layout the largest swing settled in 61.4 ns at typical against 60 ns. The step kicks the
+  output common mode by about 50 mV, and the CMFB loop brought it back with a time constant near 25 ns,
+  which left a differential tail of 0.6 mV at 40 ns. OTA1's CMFB tail goes from 80 to 100 uA, and the
+  sinks from 102 to 107 uA so that the injectors keep their balance (see the note on the common-mode
+  recovery after the largest step).
 
 The two designs on the same benches are below. The Miller figures are from ``signoff sim`` runs of the
 project's configuration, that is the extracted drawn OTA1 and the OTA2 schematic. The cascode-node figures
@@ -262,8 +269,6 @@ vss, the Miller design 1.2e-4 on vdd and 4.6e-5 to 1.5e-4 on vss. We have not tr
 design's first-stage branches carry three times the current of the Miller design's, and moving its
 damping capacitors from vss to between o1 and o2 left both samples as they were. The row on 30 kHz ripple (4e-4) holds in every sample of either design.
 
-Until OTA1 is redrawn, the drawn layout is still the Miller OTA, so its LVS against the schematic fails
-and every bench that uses the drawn OTA1 simulates the Miller design.
 
 Unchanged
 ---------

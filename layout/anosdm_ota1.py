@@ -479,7 +479,7 @@ RETURN_X = {'ns': 32.8, 'nc': 32.0, 'nsw': 33.6}
 
 NB = band(0.0, 1, 8)                                # bias mirror and tail
 NP = band(NB.top + TAP_W + GAP, 2, 12)              # input pair, on its own ring
-NS = band(NP.top + TAP_W + GAP, 1, 18.65)           # cascode-node sinks
+NS = band(NP.top + TAP_W + GAP, 1, 19.55)           # cascode-node sinks
 NC = band(NS.top + TAP_W + GAP, 2, 11)              # cascodes and second stage
 PC = band(NC.top + TAP_W + 1.0, 1, 12.6)            # PMOS cascodes
 PL = band(PC.top, 1, 11)                            # PMOS loads
@@ -546,9 +546,9 @@ def draw():
     strap('a2', pair, NP.y0 + 9.0)
 
     # CASCODE-NODE SINKS
-    ms1 = mos_row(-22.52, NS.y0, 'n', 18.65, 8, ['vss', 'a1', 'vss'], ['nsk'] * 2)
+    ms1 = mos_row(-22.52, NS.y0, 'n', 19.55, 8, ['vss', 'a1', 'vss'], ['nsk'] * 2)
     msd = mos_row(-4.34, NS.y0, 'n', 7.5, 8, ['vss', 'nsk'], ['nsk'])
-    ms2 = mos_row(5.5, NS.y0, 'n', 18.65, 8, ['vss', 'a2', 'vss'], ['nsk'] * 2)
+    ms2 = mos_row(5.5, NS.y0, 'n', 19.55, 8, ['vss', 'a2', 'vss'], ['nsk'] * 2)
     diode(msd, 'nsk')
     for row in (ms1, msd, ms2):
         sources_up(row, 'vss', NS.top)
@@ -617,8 +617,8 @@ def draw():
     tie_dummy(loads, 'right')
     m11 = mos_row(-19.43, PL.y0, 'p', 11, 1, ['vdd', 'outn'] * 2 + ['vdd'], ['pd'] * 4, lvt=True)
     m12 = mos_row(13.73, PL.y0, 'p', 11, 1, ['vdd', 'outp'] * 2 + ['vdd'], ['pd'] * 4, lvt=True)
-    mct1 = mos_row(-23.95, PL.y0, 'p', 8, 1, ['vdd', 'ct', 'vdd'], ['pd'] * 2, lvt=True)
-    mct2 = mos_row(20.93, PL.y0, 'p', 8, 1, ['vdd', 'ct', 'vdd'], ['pd'] * 2, lvt=True)
+    mct1 = mos_row(-23.95, PL.y0, 'p', 10, 1, ['vdd', 'ct', 'vdd'], ['pd'] * 2, lvt=True)
+    mct2 = mos_row(20.93, PL.y0, 'p', 10, 1, ['vdd', 'ct', 'vdd'], ['pd'] * 2, lvt=True)
     mpn = mos_row(-26.5, PL.y0, 'p', 4, 1, ['vdd', 'nc2'], ['pd'], lvt=True)
     mpd = mos_row(25.0, PL.y0, 'p', 8, 1, ['vdd', 'pdx'], ['pd'], lvt=True)
     msf = mos_row(27.6, PL.y0, 'p', 8, 1, ['vdd', 'nskx'], ['pd'], lvt=True)

@@ -7,8 +7,9 @@ circuits keep every bias, the common mode and the references independent of the 
 
 Every block is a hand-written SPICE subcircuit on the kit's devices (capacitors cap_mim_m3_1, the
 reference resistor res_high_po). Both integrators use a two-stage OTA with an all-NMOS signal path, a
-switched-capacitor level shift between the stages (the Feldman, Boser and Gray paper, section V), Miller
-compensation around the second stage with a nulling resistor, and switched-capacitor common-mode feedback
+switched-capacitor level shift between the stages (the Feldman, Boser and Gray paper, section V),
+compensation from each output to the cascode source of its own first-stage path, and switched-capacitor
+common-mode feedback
 through a PMOS inversion pair whose gates work at a control level of 0.5 V. The first integrator's
 summing nodes sit at 0.9 V (vci), 0.1 V above the common mode of the input and the outputs, so the
 input pair's tail keeps its headroom at every corner. The bias block buffers vcm and vci.

@@ -14,7 +14,7 @@ noise-transfer zeros from DC to about 25 kHz. In units of the 0.8 V differential
     x1[n] = x1[n-1] + a1 (u[n] - y[n-1]) - g x2[n]
 
 with a1 = 0.4, b = 0.625, c = 0.5 and g = 1.44e-3 by design. Both integrators use a two-stage OTA
-with a switched-capacitor level shift, Miller compensation with a nulling resistor and
+with a switched-capacitor level shift, compensation at the first stage's cascode nodes and
 switched-capacitor common-mode feedback. The first OTA is drawn; the other blocks are schematics.
 
 ## Ports
