@@ -295,6 +295,18 @@ def assert_centroid(group, places, centre=None, tolerance=0.005):
         raise SystemExit(f'{group}: not common-centroid, centroids {centroids}')
 
 
+def matched_row(group, units, source, gate_of, y0, kind, w, length, matched=None):
+    """A centred row of two-finger units with tied dummies, drawn once its centroids agree."""
+    diffs, gates = interdigitated(units, source, gate_of)
+    x0 = centred(row_width(gates, length))
+    places = finger_places(diffs, gates, x0, length, source)
+    assert_centroid(group, {net: places[net] for net in (matched or set(units))})
+    row = mos_row(x0, y0, kind, w, length, diffs, gates, lvt=True)
+    tie_dummy(row, 'left')
+    tie_dummy(row, 'right')
+    return row, places
+
+
 # BANDS AND WIRING
 
 Band = collections.namedtuple('Band', 'ring tracks y0 top')
@@ -515,12 +527,7 @@ def draw():
     # INPUT PAIR
     # The gate tracks swap sides at the centre, so each summing node runs half its length on the
     # track next to the ring.
-    diffs, gates = interdigitated(PAIR_UNITS, 'tail', {'a1': 'sump', 'a2': 'sumn'})
-    x0 = centred(row_width(gates, 1))
-    assert_centroid('input pair', finger_places(diffs, gates, x0, 1, 'tail'))
-    pair = mos_row(x0, NP.y0, 'n', 12, 1, diffs, gates, lvt=True)
-    tie_dummy(pair, 'left')
-    tie_dummy(pair, 'right')
+    pair, _ = matched_row('input pair', PAIR_UNITS, 'tail', {'a1': 'sump', 'a2': 'sumn'}, NP.y0, 'n', 12, 1)
     near, far = NP.tracks
     for net, first, last, edge in pair.groups:
         if net == 'tail':
@@ -609,12 +616,7 @@ def draw():
     strap('nskx', msfc, PC.y0 + 7.0, reach=TRUNK_X['nskx'])
 
     # PMOS LOADS
-    diffs, gates = interdigitated(LOAD_UNITS, 'vdd', {'p1': 'pd', 'p2': 'pd'})
-    x0 = centred(row_width(gates, 1))
-    assert_centroid('loads', finger_places(diffs, gates, x0, 1, 'vdd'))
-    loads = mos_row(x0, PL.y0, 'p', 7.19, 1, diffs, gates, lvt=True)
-    tie_dummy(loads, 'left')
-    tie_dummy(loads, 'right')
+    loads, _ = matched_row('loads', LOAD_UNITS, 'vdd', {'p1': 'pd', 'p2': 'pd'}, PL.y0, 'p', 7.19, 1)
     m11 = mos_row(-19.43, PL.y0, 'p', 11, 1, ['vdd', 'outn'] * 2 + ['vdd'], ['pd'] * 4, lvt=True)
     m12 = mos_row(13.73, PL.y0, 'p', 11, 1, ['vdd', 'outp'] * 2 + ['vdd'], ['pd'] * 4, lvt=True)
     mct1 = mos_row(-23.95, PL.y0, 'p', 10, 1, ['vdd', 'ct', 'vdd'], ['pd'] * 2, lvt=True)
@@ -638,14 +640,9 @@ def draw():
 
     # CMFB PAIR
     # The sense halves sit at both ends; the injectors into a1 and a2 are interleaved between them.
-    diffs, gates = interdigitated(CMFB_UNITS, 'ct', {'cd': 'cms', 'a1': 'vcl', 'a2': 'vcl'})
-    x0 = centred(row_width(gates, 0.5))
-    places = finger_places(diffs, gates, x0, 0.5, 'ct')
-    assert_centroid('CMFB injectors', {net: places[net] for net in ('a1', 'a2')})
+    cmfb, places = matched_row('CMFB injectors', CMFB_UNITS, 'ct', {'cd': 'cms', 'a1': 'vcl', 'a2': 'vcl'},
+                               PF.y0, 'p', 4, 0.5, matched=('a1', 'a2'))
     assert_centroid('CMFB sense', {'cd': places['cd']}, centre=(0.0, 0.0))
-    cmfb = mos_row(x0, PF.y0, 'p', 4, 0.5, diffs, gates, lvt=True)
-    tie_dummy(cmfb, 'left')
-    tie_dummy(cmfb, 'right')
     vcl_y, cms_y = PF.tracks
     gate_tracks(cmfb, {'vcl': vcl_y, 'cms': cms_y})
     track('vcl', vcl_y, *TRUNK_X['vcl'])
