@@ -45,51 +45,63 @@ the 0.8 V differential reference.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit ae5c249 (2026-12-23,
-29 min 43 s wall, 209 CPU-min), which ended SIGNOFF PASS on both anosdm and ota1. The first OTA is
-drawn: every bench that holds it simulates its extracted netlist (Magic, capacitance only), and the
-other blocks are schematics with estimated wire loads. A model figure comes from the real-number model,
-fitted at its corner from block runs of the same netlists. The corners are typical (tt, 1.8 V, 27 C),
-slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 105 C), given in that order. The datasheet
-(doc/datasheet.md) has the same figures with its curves.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit de4b28c (2026-12-23,
+29 min 48 s wall, 213 CPU-min), which ended SIGNOFF PASS on ota1 and SIGNOFF OPEN on anosdm, whose open
+items are all on `signoff/pending`. The first OTA is drawn: every bench that holds it simulates its
+extracted netlist (Magic, capacitance only), and the other blocks are schematics with estimated wire
+loads. A model figure comes from the real-number model, fitted at its corner from block runs of the
+same netlists. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot
+(ff, 1.98 V, 105 C), given in that order. The datasheet (doc/datasheet.md) has the same figures with
+its curves.
 
 | Row | Limit | Figure | Source | State |
 |---|---|---|---|---|
 | dc_mean_typical | at most 0.02 | 0.00 at -0.5 and +0.5 | extracted OTA1 | met |
-| dc_mean | at most 0.02 | 0.00 at every corner and both inputs | extracted OTA1 | met |
+| dc_mean | at most 0.02 | 0.00 to 0.01 at every corner and both inputs | extracted OTA1 | met |
 | dc_mean_mismatch | at most 0.02 | 0.00 to 0.01 over 4 samples | extracted OTA1 | met |
-| supply_current | at most 1.0 mA | 0.750 mA (0.533 slow_cold, 1.122 fast_hot, not bounded there) | extracted OTA1 | met |
-| ota1_dc_gain | at least 62 dB | 97.3 / 96.1 / 96.8 dB | extracted | met |
-| ota1_phase_margin | at least 55 deg | 76.6 / 89.7 / 69.9 deg | extracted | met |
-| ota1_cm_phase_margin | at least 45 deg | 85.4 / 86.4 / 83.9 deg | extracted | met |
-| int1_settling | at most 60 ns | 29.9 / 41.3 / 16.6 ns | extracted OTA1 | met |
-| ota2_phase_margin | at least 55 deg | 84.3 / 95.1 / 78.8 deg | schematic | met |
-| ota2_cm_phase_margin | at least 45 deg | 85.0 / 85.1 / 84.1 deg | schematic | met |
+| supply_current | at most 1.0 mA | 0.945 mA | extracted OTA1 | met |
+| ota1_dc_gain | at least 62 dB | 89.3 / 87.5 / 89.0 dB | extracted | met |
+| ota1_phase_margin | at least 55 deg | 81.0 / 85.1 / 79.8 deg | extracted | met |
+| ota1_cm_phase_margin | at least 45 deg | 87.0 / 86.1 / 87.1 deg | extracted | met |
+| int1_settling | at most 60 ns | 35.5 / 44.1 / 22.6 ns | extracted OTA1 | met |
+| ota2_phase_margin | at least 55 deg | 86.1 / 92.3 / 84.7 deg | schematic | met |
+| ota2_cm_phase_margin | at least 45 deg | 84.7 / 83.8 / 84.5 deg | schematic | met |
 | bias_supply | at most 2% | 0.41 / 0.46 / 1.00% | schematic | met |
 | bias_startup, 1 us ramp | at most 10 us | 0.67 / 0.86 / 0.00 us | schematic | met |
-| model_sndr | at least 72 dB | 73.5 / 74.0 / 73.1 dB | model | met |
-| model_agreement | at most 0.02 | 0.00 at every corner and both inputs | model and extracted OTA1 | met |
-| supply_spur (stretch) | at most -80 dBFS | -90.0 / -89.6 / -88.3 dBFS, set by the modulator's own noise near 40 kHz | model | met |
-| supply_spur_mismatch (stretch) | at most -80 dBFS | -89.8 to -93.0 dBFS over 4 samples | model | met |
-| input_noise (stretch) | at most 40 uV | 18.7 / 18.0 / 21.4 uV, estimates from .noise | extracted OTA1 | met |
-| input_offset (stretch) | reported | -4.6 to +3.8 mV (mean +- 3 sigma of 16 samples) | extracted OTA1 | reported |
-| ota1_dc_gain, ota1 configuration | at least 62 dB | 97.3 / 96.1 / 96.8 dB, DRC and LVS clean | extracted | met |
+| model_sndr | at least 72 dB | 72.1 / 71.98 / 72.3 dB, worst of eight noise seeds | model | **unmet at slow_cold, pending** |
+| model_agreement | at most 0.02 | 0.00 to 0.01 at every corner and both inputs | model and extracted OTA1 | met |
+| supply_spur (stretch) | at most -80 dBFS | -88.6 / -90.9 / -85.6 dBFS | model | met |
+| supply_spur_mismatch (stretch) | at most -80 dBFS | -88.4 to -91.7 dBFS over 4 samples | model | met |
+| input_noise (stretch) | at most 40 uV | 23.6 / 16.5 / 29.1 uV, estimates from .noise | extracted OTA1 | met |
+| input_offset (stretch) | reported | -6.1 to +4.7 mV (mean +- 3 sigma of 16 samples) | extracted OTA1 | reported |
+| ota1_dc_gain, ota1 configuration | at least 62 dB | 89.3 / 87.5 / 89.0 dB, DRC and LVS clean | extracted | met |
 
-Rows of the project's own, at every corner: the hold-phase margins (OTA1 80.5 / 91.0 / 71.2 deg, OTA2
-87.0 / 96.0 / 77.9 deg) with one unity-gain crossing in each phase, OTA1's operating-point distance
-(at most 3.0 mV) and output common-mode error (-13.8 to +9.2 mV), gain at 0.45 V per side (OTA1 at
-least 92.3 dB, OTA2 at least 102.0 dB), the settling of the largest swing (59.2 / 50.5 / 19.4 ns against
-60 ns), a1 within 0.22% of Cs1/Ci1, g within 0.18% of Cg/Ci1, vcm and vci within 1.5 mV of their taps
-under the switched load, the clock gaps (1.31 to 2.44 ns), the quantizer (no wrong decision, 2.9 ns at
-100 uV at most) and the DAC control (0.40 ns at most), all met. The planted faults (the resonator's
-switches crossed, which must fail resonator_g, the resonator's capacitors crossed, which must fail
-model_sndr, and two drains of the input pair crossed in the layout, which must fail LVS) were each
-caught.
+model_sndr misses 72 dB at slow_cold by 0.02 dB in its worst seed. The eight seeds there span 71.98
+to 73.76 dB (mean 73.08 dB), and the model's in-band noise on the redrawn OTA1 is 23.6 / 16.5 /
+29.1 uV, about 10% above that of the earlier Miller drawing. The row stands on `signoff/pending` with
+the fault that it judges (the resonator's capacitors crossed), which cannot be caught while the row
+fails without it.
 
-The worst model SNDR over the 15 odd bins from 8.8 to 11.0 kHz is 72.7 / 72.2 / 72.4 dB, so the margin
-to 72 dB that the architecture foresaw (under 1 dB) is what the circuit keeps.
+Rows of the project's own, at every corner: the hold-phase margins (OTA1 78.2 / 78.9 / 77.4 deg, OTA2
+80.3 / 80.7 / 79.9 deg) with one unity-gain crossing in each phase, OTA1's operating-point distance
+(at most 3.2 mV) and output common-mode error (+1.4 / +14.3 / -16.0 mV against +-20 mV), gain at
+0.45 V per side (OTA1 at least 83.6 dB, OTA2 at least 99.4 dB), the settling of the largest swing
+(59.3 / 50.1 / 35.4 ns against 60 ns), a1 within 0.46% of Cs1/Ci1, g within 0.46% of Cg/Ci1, vcm and
+vci within 1.6 mV of their taps under the switched load, the clock gaps (1.31 to 2.44 ns), the
+quantizer (no wrong decision, 2.9 ns at 100 uV at most) and the DAC control (0.40 ns at most), all met.
+On the extracted OTA1 at typical without mismatch, the held first integrator's differential
+summing-node error per volt of 30 kHz ripple is 3.5e-8 on vdd and 3.1e-7 on vss (int1_supply_vdd and
+int1_supply_vss, at most 4e-4). The model's sampled supply coupling is resolved to 93 / 138 / 152 ppm
+per volt, and 104 to 144 ppm over the mismatch samples (supply_resolution, at most 300 ppm). The
+planted faults (the resonator's switches crossed, which must fail resonator_g, and two drains of the
+input pair crossed in the layout, which must fail LVS) were caught. The third (the resonator's
+capacitors crossed, which must fail model_sndr) is open with model_sndr.
 
-The layout of anosdm_ota1 is 126.4 by 120.9 um (15,286 um2):
+The largest swing at typical keeps 0.7 ns of its 60 ns, short of the 54 ns that the design aimed for
+(see the note on the common-mode recovery after the largest step).
+
+The layout of anosdm_ota1 is 147.4 by 246.2 um (36,288 um2), most of it in the capacitor quads and
+their dummy rings:
 
 ![anosdm_ota1 layout](doc/anosdm_ota1_layout.png)
 
@@ -131,6 +143,6 @@ specification's ranges, outside CI, and writes doc/crossings.md.
 | model/ | the real-number SystemVerilog model of the modulator and its testbench, run in Icarus |
 | analysis/ | Python package that takes a bitstream to its spectrum, SNDR and largest in-band spur |
 | tools/ | measurement code used by the benches, and the datasheet's plot generator |
-| tests/ | tests of the measurement, loop-gain, noise-referral, crossings, table, analysis and model code; planted faults in tests/faults |
+| tests/ | tests of the measurement, loop-gain, noise-referral, crossings, table, analysis and model code and of the layout's centroid check; planted faults in tests/faults |
 | crossings/ | the configuration of the crossing corners, run outside CI by `make crossings` |
 | doc/ | the datasheet and its plots, design review, the changes to the plan after the first cut, the crossings report and notes on each design failure |

@@ -44,52 +44,57 @@ gives them in that order. Rows with mismatch samples run at typical only, as the
 
 ## Performance
 
-Every figure in this section comes from one run: `.ci/run` on a clean clone of commit ae5c249
-(29 min 43 s wall, 209 CPU-min), which ended SIGNOFF PASS on both configurations. The source column
-says what was simulated. "Extracted" is the first OTA's extracted layout (capacitance only) with the
-other blocks as schematics with estimated wire loads. A model figure comes from the real-number model,
-fitted at that corner from block runs that hold the extracted first OTA.
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit de4b28c
+(29 min 48 s wall, 213 CPU-min), which ended SIGNOFF PASS on ota1 and SIGNOFF OPEN on anosdm. The
+source column says what was simulated. "Extracted" is the first OTA's extracted layout (capacitance
+only) with the other blocks as schematics with estimated wire loads. A model figure comes from the
+real-number model, fitted at that corner from block runs that hold the extracted first OTA.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| dc_mean, -0.5 and +0.5 of full scale | at most 0.02 | 0.00 | 0.00 | 0.00 | transistors, extracted OTA1 |
+| dc_mean, -0.5 and +0.5 of full scale | at most 0.02 | 0.00 | 0.00 to 0.01 | 0.00 | transistors, extracted OTA1 |
 | dc_mean_mismatch, 4 samples | at most 0.02 | 0.00 to 0.01 | not run | not run | transistors, extracted OTA1 |
-| supply_current | at most 1.0 mA | 0.750 mA | 0.533 mA, not bounded | 1.122 mA, not bounded | transistors, extracted OTA1 |
-| ota1_dc_gain | at least 62 dB | 97.3 dB | 96.1 dB | 96.8 dB | extracted |
-| ota1_phase_margin | at least 55 deg | 76.6 deg | 89.7 deg | 69.9 deg | extracted |
-| ota1_cm_phase_margin | at least 45 deg | 85.4 deg | 86.4 deg | 83.9 deg | extracted |
-| int1_settling, 0.05% | at most 60 ns | 29.9 ns | 41.3 ns | 16.6 ns | extracted OTA1 |
-| ota2_phase_margin | at least 55 deg | 84.3 deg | 95.1 deg | 78.8 deg | schematic |
-| ota2_cm_phase_margin | at least 45 deg | 85.0 deg | 85.1 deg | 84.1 deg | schematic |
+| supply_current | at most 1.0 mA | 0.945 mA | not run | not run | transistors, extracted OTA1 |
+| ota1_dc_gain | at least 62 dB | 89.3 dB | 87.5 dB | 89.0 dB | extracted |
+| ota1_phase_margin | at least 55 deg | 81.0 deg | 85.1 deg | 79.8 deg | extracted |
+| ota1_cm_phase_margin | at least 45 deg | 87.0 deg | 86.1 deg | 87.1 deg | extracted |
+| int1_settling, 0.05% | at most 60 ns | 35.5 ns | 44.1 ns | 22.6 ns | extracted OTA1 |
+| ota2_phase_margin | at least 55 deg | 86.1 deg | 92.3 deg | 84.7 deg | schematic |
+| ota2_cm_phase_margin | at least 45 deg | 84.7 deg | 83.8 deg | 84.5 deg | schematic |
 | bias_supply | at most 2% | 0.41% | 0.46% | 1.00% | schematic |
 | bias_startup, 1 us ramp | at most 10 us | 0.67 us | 0.86 us | 0.00 us | schematic |
-| model_sndr, -6 dBFS at 9.92 kHz | at least 72 dB | 73.5 dB | 74.0 dB | 73.1 dB | model |
-| model_agreement, -0.5 and +0.5 | at most 0.02 | 0.00 | 0.00 | 0.00 | model and transistors |
-| supply_spur (stretch), 20 mV at 30 kHz | at most -80 dBFS | -90.0 dBFS | -89.6 dBFS | -88.3 dBFS | model |
-| supply_spur_mismatch (stretch), 4 samples | at most -80 dBFS | -89.8 to -93.0 dBFS | not run | not run | model |
-| input_noise (stretch), 470 Hz to 40 kHz | at most 40 uV | 18.7 uV | 18.0 uV | 21.4 uV | estimate from .noise, extracted OTA1 |
-| input_offset (stretch), mean +- 3 sigma, 16 samples | reported | -4.6 to +3.8 mV | not run | not run | extracted OTA1 |
+| model_sndr, -6 dBFS at 9.92 kHz, worst of 8 seeds | at least 72 dB | 72.12 dB | 71.98 dB, unmet | 72.29 dB | model |
+| model_agreement, -0.5 and +0.5 | at most 0.02 | 0.00 | 0.00 to 0.01 | 0.00 | model and transistors |
+| supply_spur (stretch), 20 mV at 30 kHz | at most -80 dBFS | -88.6 dBFS | -90.9 dBFS | -85.6 dBFS | model |
+| supply_spur_mismatch (stretch), 4 samples | at most -80 dBFS | -88.4 to -91.7 dBFS | not run | not run | model |
+| input_noise (stretch), 470 Hz to 40 kHz | at most 40 uV | 23.6 uV | 16.5 uV | 29.1 uV | estimate from .noise, extracted OTA1 |
+| input_offset (stretch), mean +- 3 sigma, 16 samples | reported | -6.1 to +4.7 mV | not run | not run | extracted OTA1 |
+
+model_sndr is unmet at slow_cold by 0.02 dB in the worst of its eight noise seeds, which span 71.98 to
+73.76 dB there (mean 73.08 dB). It stands on `signoff/pending`.
 
 The model bench prints more figures than its rows judge:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| worst SNDR over the 15 bins from 8.8 to 11.0 kHz | 72.7 dB | 72.2 dB | 72.4 dB |
-| largest in-band spur without ripple | -88.0 dBFS | -90.8 dBFS | -85.2 dBFS |
-| level at the ripple's bin (30 kHz) | -96.2 dBFS | -101.6 dBFS | -98.1 dBFS |
-| largest sideband of the signal at 30 kHz +- 9.92 kHz | -92.2 dBFS | -94.3 dBFS | -88.3 dBFS |
+| largest in-band spur without ripple | -89.0 dBFS | -92.2 dBFS | -89.3 dBFS |
+| largest in-band spur with ripple (supply_spur) | -88.6 dBFS at 37.7 kHz | -90.9 dBFS at 38.7 kHz | -85.6 dBFS at 40.0 kHz |
+| level at the ripple's bin (30 kHz) | -95.5 dBFS | -100.9 dBFS | -96.0 dBFS |
+| largest sideband of the signal at 30 kHz +- 9.92 kHz | -87.1 dBFS | -92.7 dBFS | -85.8 dBFS |
 
-With ripple, the largest in-band spur lies between 38 and 40 kHz at each corner, where the shaped
-quantization noise is highest in the band, and it is within 1.2 dB of the largest spur of the same
-tone without ripple. The ripple's own bin stays 6 to 12 dB below it, and the signal's sidebands up to
-5 dB below. The supply_spur figures are therefore set by the modulator's own noise near the band edge,
-and they bound the ripple's spur rather than measure it. input_noise is an
-estimate from .noise of each phase, because ngspice has no periodic noise analysis, and the model's
-noise is drawn from the same estimate.
+At typical and slow_cold the largest in-band spur with ripple lies near 38 kHz, where the shaped
+quantization noise is highest in the band, within 1.2 dB of the largest spur of the same tone without
+ripple. At fast_hot it is the signal's upper sideband at 39.9 kHz, 3.6 dB above the spur without
+ripple, so there supply_spur measures the ripple's mixing with the signal. The ripple's own bin stays
+7 to 10 dB below the largest spur. input_noise is an estimate from .noise of each phase, because
+ngspice has no periodic noise analysis, and the model's noise is drawn from the same estimate.
 
 The project's own rows hold at every corner as well, among them the first integrator's largest swing
-(59.2, 50.5 and 19.4 ns against 60 ns), a1 within 0.22% and g within 0.18% of the kit's capacitor
-equation, the hold-phase margins of both OTAs, the clock gaps, the quantizer and the DAC control.
+(59.3, 50.1 and 35.4 ns against 60 ns), a1 within 0.46% and g within 0.46% of the kit's capacitor
+equation, OTA1's output common-mode error (+1.4, +14.3 and -16.0 mV against +-20 mV), the hold-phase
+margins of both OTAs, the clock gaps, the quantizer and the DAC control. The held first integrator's
+differential error per volt of 30 kHz ripple is 3.5e-8 on vdd and 3.1e-7 on vss (extracted OTA1,
+typical, no mismatch, at most 4e-4).
 
 ## Curves
 
@@ -121,7 +126,8 @@ corner.
 
 ![First OTA loop gain](datasheet/ota1_loop_gain.png)
 
-The first OTA's layout, 126.4 by 120.9 um.
+The first OTA's layout, 147.4 by 246.2 um. The two capacitor quads with their dummy rings are above and
+below the transistor core, and Cc sits at each side.
 
 ![First OTA layout](anosdm_ota1_layout.png)
 
@@ -143,15 +149,17 @@ fit file that the model bench writes from block simulations at the same corner:
 | gain against output swing and clipping level of each OTA | ota1_ac and ota2_ac |
 | comparator offset and hysteresis | a clocked bisection on the comparator |
 | input-referred noise (kT/C of both phases, sampled OTA noise, 1/f) | noise, with the same referral as input_noise |
-| additive supply coupling at the input of each integrator | an .ac at 30 kHz from vdd through the bias block and both held integrators |
-| modulation of a1, of the DAC charge and of OTA1's gain by vdd | the transient and ota1_ac at vdd and vdd + 50 mV |
+| additive supply coupling at each integrator's input, modulation of a1, the DAC charge, b and c by vdd | two clocked runs of both integrators with 50 mV of ripple at 427 kHz on vdd, of opposite sign, fitted for magnitude and phase |
+| modulation of OTA1's gain by vdd | ota1_ac at vdd and vdd + 50 mV |
 
 The model leaves out the summing-node parasitic in the finite-gain terms, the spectral shape of the
 1/f noise (its in-band power is kept), comparator noise, and the movement of the clock edges with the
-supply. The supply modulation terms of the transient fit lie below its resolution of 2.8e-3 per volt
-(reltol over a 50 mV step), so they are not resolved, and the spur figures carry them as they were read.
+supply. The supply terms come from two clocked runs with ripple of opposite sign on vdd, fitted for
+magnitude and phase. A term under its resolution (three standard errors of the fit) enters the model
+at the resolution, as the worst case, and the bench prints it as unresolved.
 
 ## Open items
 
-No row of the specification is open. The sinc3 decimator and the lower-noise bandwidth setting that the
-specification adds as later work are not built, and they stand on `signoff/pending`.
+model_sndr is unmet at slow_cold (71.98 dB against 72 dB, worst of eight seeds), and the planted fault
+that it judges is open with it. The sinc3 decimator and the lower-noise bandwidth setting that the
+specification adds as later work are not built. All of these stand on `signoff/pending`.
