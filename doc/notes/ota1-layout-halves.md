@@ -31,7 +31,7 @@ The rows int1_supply_vdd and int1_supply_vss judge the layout's asymmetry: the d
 
 | Layout | vdd (V/V) | vss (V/V) |
 |---|---|---|
-| Miller drawing, before the redraw (`signoff sim`, as in the changes to the plan, section 7) | 7.2e-8 | 7.9e-8 |
+| Miller drawing, before the redraw (`signoff sim`, from the changes to the plan, "Compensation at the cascode nodes restored") | 7.2e-8 | 7.9e-8 |
 | Cascode-node drawing, clean-clone CI run of commit de4b28c | 3.5e-8 | 3.1e-7 |
 
 Both are more than three orders under the 4e-4 limit. The vss figure of the new drawing is four times that of the old one. We have not traced it. The extraction still shows unequal coupling in a few places, for example a1 and a2 to cd (0.33 and 1.02 fF). Over the CMFB row the straps of a1, a2 and cd are stacked at 0.8 um pitch in that order, so cd's strap runs beside a2's and one track away from a1's.
