@@ -28,10 +28,12 @@ model: layout
 
 # doc/datasheet: the model at each corner with two mismatch samples at typical, and the first OTA's
 # loop at each corner, one simulation after another and at most two runs of one at a time
+# A missed row stops no plot, since the datasheet shows unmet figures too; a run that writes nothing
+# still stops the plot script.
 datasheet: layout
-	signoff sim signoff/anosdm.toml model --corner typical --samples 2 -j 2 --out build/datasheet/model_typical
-	signoff sim signoff/anosdm.toml model --corner slow_cold --samples 0 -j 2 --out build/datasheet/model_slow_cold
-	signoff sim signoff/anosdm.toml model --corner fast_hot --samples 0 -j 2 --out build/datasheet/model_fast_hot
+	-signoff sim signoff/anosdm.toml model --corner typical --samples 2 -j 2 --out build/datasheet/model_typical
+	-signoff sim signoff/anosdm.toml model --corner slow_cold --samples 0 -j 2 --out build/datasheet/model_slow_cold
+	-signoff sim signoff/anosdm.toml model --corner fast_hot --samples 0 -j 2 --out build/datasheet/model_fast_hot
 	signoff sim signoff/anosdm.toml ota1_loop --corner typical -j 2 --out build/datasheet/ota1_loop_typical
 	signoff sim signoff/anosdm.toml ota1_loop --corner slow_cold -j 2 --out build/datasheet/ota1_loop_slow_cold
 	signoff sim signoff/anosdm.toml ota1_loop --corner fast_hot -j 2 --out build/datasheet/ota1_loop_fast_hot

@@ -107,17 +107,18 @@ SNDR against input amplitude, model at the typical corner. The loop overloads ab
 
 ![SNDR against amplitude](datasheet/sndr_amplitude.png)
 
-SNDR over the 15 odd bins from 113 to 141 (8.8 to 11.0 kHz) at each corner. The spread of about 1 dB
+SNDR over the 15 odd bins from 113 to 141 (8.8 to 11.0 kHz) at each corner, one noise seed. The worst
+bins are 72.0 dB at typical, 72.5 dB at slow_cold and 71.97 dB at fast_hot. The spread of about 1 dB
 comes from the single-bit loop's quantization noise, which the ideal loop shows as well (72.7 to
-74.2 dB), so the margin to 72 dB at the worst bin is small at every corner.
+74.2 dB), so the margin to 72 dB at the worst bin is small or absent at every corner.
 
 ![SNDR over the input bins](datasheet/sndr_bins.png)
 
 The in-band spur against ripple frequency, 20 mV peak on vdd with the -6 dBFS signal present, for
-the typical fit and two mismatch-sample fits. The largest in-band spur stays at the level that the
-record shows with no ripple (grey line), which is shaped quantization noise near the band edge, and
-the level at the ripple's own bin stays within a few decibels of the same bins without ripple. At this
-ripple level the model's supply coupling is below what a 65536-point record resolves.
+the typical fit and two mismatch-sample fits. The largest in-band spur mostly stays within 2 dB of the
+level that the record shows with no ripple (grey line, -89.0 dBFS), which is shaped quantization noise
+near the band edge. It rises to -85.1 dBFS with the typical fit at 15 kHz of ripple, and the level at
+the ripple's own bin reaches -90.2 dBFS. Every point stays under the -80 dBFS limit.
 
 ![Supply ripple spur](datasheet/ripple_spur.png)
 
