@@ -38,7 +38,8 @@ PITCH = 0.8        # met2 tracks and straps
 TRUNK = 0.4        # met3 trunk width
 TAP_W = 0.41
 VIA_CUT = {VIA1: 0.15, VIA2: 0.2, VIA3: 0.2, VIA4: 0.8}
-PAD = {MET1: 0.32, MET2: 0.4, MET3: 0.5, MET4: 1.2, MET5: 1.6}
+PAD = {MET1: 0.32, MET2: 0.4, MET3: 0.5, MET4: 0.5, MET5: 1.6}
+VIA4_LANDING = 1.2  # met4 under via4
 
 lib = gdstk.Library(unit=1e-6, precision=1e-9)
 top = lib.new_cell('anosdm_ota1')
@@ -76,7 +77,8 @@ def via_stack(x, y, lower, upper):
     """Cuts and landing pads from one metal up to another."""
     first, last = METALS.index(lower), METALS.index(upper)
     for level in range(first, last + 1):
-        square(METALS[level], x, y, PAD[METALS[level]])
+        metal = METALS[level]
+        square(metal, x, y, VIA4_LANDING if metal == MET4 and upper == MET5 else PAD[metal])
     for cut in [VIA1, VIA2, VIA3, VIA4][first:last]:
         square(cut, x, y, VIA_CUT[cut])
 
@@ -231,18 +233,6 @@ def mim(x0, y0, w, l, edges='b'):
     return (x0, y0, x1, y1)
 
 
-def via_stack(x, y, lower, upper):
-    """Cuts and landing pads from one metal up to another; met4 takes via4's wider pad only
-    where the stack goes on to met5."""
-    first, last = METALS.index(lower), METALS.index(upper)
-    for level in range(first, last + 1):
-        metal = METALS[level]
-        size = 0.5 if metal == MET4 and upper != MET5 else PAD[metal]
-        square(metal, x, y, size)
-    for cut in [VIA1, VIA2, VIA3, VIA4][first:last]:
-        square(cut, x, y, VIA_CUT[cut])
-
-
 # MATCHED GROUPS
 # Each unit is two fingers on one drain between two source columns, so the unit order alone sets
 # the centroid. The outer gates are dummies tied to the source.
@@ -272,8 +262,16 @@ def finger_places(diffs, gates, x0, length, source):
     return places
 
 
+QUAD_GAP, QUAD_RING_GAP, QUAD_RING_W = 1.6, 2.4, 2.0
+
+
+def quad_outer(unit):
+    """Half-size of a quad's dummy ring, outer capm edge."""
+    return QUAD_GAP / 2 + unit + QUAD_RING_GAP + QUAD_RING_W
+
+
 def quad_places(quad, xc, yc, unit):
-    offset = (unit + 1.6) / 2
+    offset = (unit + QUAD_GAP) / 2
     corners = {'upper left': (-1, 1), 'upper right': (1, 1), 'lower left': (-1, -1), 'lower right': (1, -1)}
     places = collections.defaultdict(list)
     for corner, net in quad.items():
@@ -295,11 +293,16 @@ def assert_centroid(group, places, centre=None, tolerance=0.005):
         raise SystemExit(f'{group}: not common-centroid, centroids {centroids}')
 
 
-def matched_row(group, units, source, gate_of, y0, kind, w, length, matched=None):
-    """A centred row of two-finger units with tied dummies, drawn once its centroids agree."""
+def row_places(units, source, gate_of, length):
+    """Diffusions, gates, left edge and finger places of a centred row of two-finger units."""
     diffs, gates = interdigitated(units, source, gate_of)
     x0 = centred(row_width(gates, length))
-    places = finger_places(diffs, gates, x0, length, source)
+    return diffs, gates, x0, finger_places(diffs, gates, x0, length, source)
+
+
+def matched_row(group, units, source, gate_of, y0, kind, w, length, matched=None):
+    """A centred row of two-finger units with tied dummies, drawn once its centroids agree."""
+    diffs, gates, x0, places = row_places(units, source, gate_of, length)
     assert_centroid(group, {net: places[net] for net in (matched or set(units))})
     row = mos_row(x0, y0, kind, w, length, diffs, gates, lvt=True)
     tie_dummy(row, 'left')
@@ -400,19 +403,19 @@ def row_width(gates, length):
 
 # CAPACITOR QUADS
 
-def quad(xc, yc, unit, feed_y):
+def quad(group, nets, xc, yc, unit, feed_y):
     """Common-centroid quad of unit MIMs, net A at upper left and lower right and net B on the
     other diagonal, inside a ring of dummy plates shorted top to bottom. A's top plates join in
     met4 and B's in met5 through the centre, and both top feeds rise at xc -+ 1.25 to feed_y.
     Bottom plates are tapped on tabs outside the units: A's on met2 from the upper-left top edge
     and the lower-right side, B's on met1 from the upper-right top edge and the lower-left side.
-    Returns the x of those four taps and the ring's outer half-size."""
-    half, ring_gap, ring_w = 0.8, 2.4, 2.0
-    for sx in (-1, 1):
-        for sy in (-1, 1):
-            x0 = xc + half if sx > 0 else xc - half - unit
-            y0 = yc + half if sy > 0 else yc - half - unit
-            mim(x0, y0, unit, unit, 'l' if sx > 0 else 'r')
+    The script stops unless the nets of the quad share their centroid. Returns the x of those
+    four taps and the ring's outer half-size."""
+    half, ring_gap, ring_w = QUAD_GAP / 2, QUAD_RING_GAP, QUAD_RING_W
+    places = quad_places(nets, xc, yc, unit)
+    assert_centroid(group, places)
+    for cx, cy in (point for points in places.values() for point in points):
+        mim(cx - unit / 2, cy - unit / 2, unit, unit, 'l' if cx > xc else 'r')
     bar = half + 0.45
 
     # top plates through the centre
@@ -507,8 +510,8 @@ CAP_Y = NSW_TOP + TAP_W + 2.5
 LANDING = CAP_Y - 1.8
 CI1_UNIT, CSH_UNIT = 24.56, 15.51
 Y_A = -0.8                                          # Ci1's bottom runs, below the core
-CI1_Y = Y_A - (0.8 + CI1_UNIT + 4.4) - 2.65
-CSH_Y = CAP_Y + 14.2 + 1.4 + (0.8 + CSH_UNIT + 4.4) + 0.2
+CI1_Y = Y_A - quad_outer(CI1_UNIT) - 2.65
+CSH_Y = CAP_Y + 14.2 + 1.4 + quad_outer(CSH_UNIT) + 0.2
 CC_X0, CC_Y0 = -73.5, 30.0
 
 
@@ -731,8 +734,7 @@ def draw():
         vwire(MET3, lifts[bottom], local_row, CAP_Y + 0.5, TRUNK)
 
     # LEVEL-SHIFT QUAD AND DAMPING CAPACITORS
-    taps_x, outer = quad(0.0, CSH_Y, CSH_UNIT, CSH_Y + 0.8 + CSH_UNIT + 4.4 + 2.65)
-    assert_centroid('C_SH', quad_places(CSH_QUAD, 0.0, CSH_Y, CSH_UNIT))
+    taps_x, outer = quad('C_SH', CSH_QUAD, 0.0, CSH_Y, CSH_UNIT, CSH_Y + quad_outer(CSH_UNIT) + 2.65)
     y_b = CSH_Y + outer + 1.85
     y_a = y_b + 0.8
     quad_bottoms(taps_x, y_a, y_b, -45.0, 45.0)
@@ -761,8 +763,7 @@ def draw():
         rect(MET3, sign * 39.8, damp_y - 0.2, sign * (outer + 0.1), damp_y + 2.0)
 
     # INTEGRATING QUAD
-    taps_x, outer = quad(0.0, CI1_Y, CI1_UNIT, Y_A)
-    assert_centroid('Ci1', quad_places(CI1_QUAD, 0.0, CI1_Y, CI1_UNIT))
+    taps_x, outer = quad('Ci1', CI1_QUAD, 0.0, CI1_Y, CI1_UNIT, Y_A)
     quad_bottoms(taps_x, Y_A, Y_A - 0.8, TRUNK_X['outp'][0], TRUNK_X['outn'][0])
     square(VIA2, TRUNK_X['outp'][0], Y_A, 0.2)
     via_stack(TRUNK_X['outn'][0], Y_A - 0.8, MET1, MET3)
@@ -789,16 +790,11 @@ def draw():
         hwire(MET3, stub, sign * 35.9, NS.y0 + 13.0, 0.5)
 
     # TRUNKS
+    # The outputs run on down to Ci1's bottom runs and up into the sense capacitors.
+    extents = {'outn': {'up_to': CAP_Y + 0.5, 'down_to': Y_A - 0.8}, 'outp': {'up_to': CAP_Y + 0.5, 'down_to': Y_A},
+               'cms': {'up_to': LANDING}}
     for net in TRUNK_X:
-        if net not in ('outn', 'outp', 'cms', 'o1', 'o2', 'g9', 'g10', 'a1', 'a2'):
-            trunk(net)
-    for net in ('outn', 'outp'):
-        trunk(net, up_to=CAP_Y + 0.5, down_to=Y_A - (0.8 if net == 'outn' else 0.0))
-    for net in ('a1', 'a2'):
-        trunk(net, up_to=NS.y0 + 10.0)
-    for net in ('o1', 'o2', 'g9', 'g10'):
-        trunk(net)
-    trunk('cms', up_to=LANDING)
+        trunk(net, **extents.get(net, {}))
 
     # GUARD RINGS, RETURNS AND WELLS
     # Every NMOS band has its own p+ ring. The pair's ring carries no current and meets the

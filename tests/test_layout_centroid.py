@@ -16,10 +16,8 @@ def layout_script():
 LAYOUT = layout_script()
 
 
-def row_places(module, units, source, gate_of, length):
-    diffs, gates = module.interdigitated(units, source, gate_of)
-    x0 = module.centred(module.row_width(gates, length))
-    return module.finger_places(diffs, gates, x0, length, source)
+def row_places(units, source, gate_of, length):
+    return LAYOUT.row_places(units, source, gate_of, length)[3]
 
 
 @pytest.mark.parametrize('units, source, gate_of, length', [
@@ -27,11 +25,11 @@ def row_places(module, units, source, gate_of, length):
     (LAYOUT.LOAD_UNITS, 'vdd', {'p1': 'pd', 'p2': 'pd'}, 1),
 ])
 def test_drawn_rows_are_common_centroid(units, source, gate_of, length):
-    LAYOUT.assert_centroid('drawn row', row_places(LAYOUT, units, source, gate_of, length))
+    LAYOUT.assert_centroid('drawn row', row_places(units, source, gate_of, length))
 
 
 def test_drawn_injectors_are_common_centroid():
-    places = row_places(LAYOUT, LAYOUT.CMFB_UNITS, 'ct', {'cd': 'cms', 'a1': 'vcl', 'a2': 'vcl'}, 0.5)
+    places = row_places(LAYOUT.CMFB_UNITS, 'ct', {'cd': 'cms', 'a1': 'vcl', 'a2': 'vcl'}, 0.5)
     LAYOUT.assert_centroid('injectors', {net: places[net] for net in ('a1', 'a2')})
     LAYOUT.assert_centroid('sense', {'cd': places['cd']}, centre=(0.0, 0.0))
 
@@ -42,7 +40,7 @@ def test_drawn_quads_are_common_centroid(quad, unit):
 
 
 def test_a_reordered_pair_stops_the_script():
-    places = row_places(LAYOUT, ['a1'] * 4 + ['a2'] * 4, 'tail', {'a1': 'sump', 'a2': 'sumn'}, 1)
+    places = row_places(['a1'] * 4 + ['a2'] * 4, 'tail', {'a1': 'sump', 'a2': 'sumn'}, 1)
     with pytest.raises(SystemExit):
         LAYOUT.assert_centroid('reordered pair', places)
 
@@ -54,6 +52,6 @@ def test_a_quad_on_one_side_stops_the_script():
 
 
 def test_an_unequal_split_stops_the_script():
-    places = row_places(LAYOUT, ['a1', 'a2', 'a2', 'a1', 'a1', 'a2', 'a2'], 'tail', {'a1': 'sump', 'a2': 'sumn'}, 1)
+    places = row_places(['a1', 'a2', 'a2', 'a1', 'a1', 'a2', 'a2'], 'tail', {'a1': 'sump', 'a2': 'sumn'}, 1)
     with pytest.raises(SystemExit):
         LAYOUT.assert_centroid('unequal split', places)
