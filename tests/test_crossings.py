@@ -37,11 +37,35 @@ def test_crossings_carry_the_locked_rows_unchanged():
 
 def test_crossings_are_the_files_own_corners():
     corners = {corner["name"]: corner for corner in crossings.crossings(crossings.CONFIG)}
-    assert set(corners) == {"slow_hot", "fast_cold", "passives_high", "passives_low"}
     assert (corners["slow_hot"]["process"], corners["slow_hot"]["temp"], corners["slow_hot"]["vdd"]) == ("ss", 105, 1.62)
     assert (corners["fast_cold"]["process"], corners["fast_cold"]["temp"], corners["fast_cold"]["vdd"]) == ("ff", -40, 1.62)
     assert (corners["passives_high"]["res"], corners["passives_high"]["cap"]) == ("high", "high")
     assert (corners["passives_low"]["res"], corners["passives_low"]["cap"]) == ("low", "low")
+    assert set(corners) == {"slow_hot", "fast_cold", "passives_high", "passives_low", *crossings.BIAS_ONLY}
+    for name in crossings.BIAS_ONLY:
+        process, passives = corners[name]["process"], corners[name]["res"]
+        assert (process, passives) in {("ss", "low"), ("ff", "high")}
+        assert corners[name]["cap"] == passives
+    assert {corners[name]["temp"] for name in crossings.BIAS_ONLY if corners[name]["process"] == "ss"} == {-40, 105}
+    assert {corners[name]["temp"] for name in crossings.BIAS_ONLY if corners[name]["process"] == "ff"} == {-40, 105}
+
+
+def test_bias_only_crossings_run_the_bias_bench_alone():
+    corners = crossings.crossings(crossings.CONFIG)
+    planned = crossings.jobs(corners)
+    assert len(planned) == 6 * 4 + 4
+    for bench, corner in planned:
+        if corner in crossings.BIAS_ONLY:
+            assert bench == "bias_supply"
+    assert ("bias_supply", "slow_hot_passives_low") in planned
+    assert ("ota1_ac", "slow_hot_passives_low") not in planned
+    assert ("ota1_ac", "slow_hot") in planned
+
+
+def test_a_missing_bias_only_crossing_fails():
+    corners = [corner for corner in crossings.crossings(crossings.CONFIG) if corner["name"] != "slow_hot_passives_low"]
+    with pytest.raises(ValueError, match="slow_hot_passives_low"):
+        crossings.jobs(corners)
 
 
 # PARSING

@@ -26,6 +26,9 @@ BENCHES = {
     "anosdm_ota2": "ota2_ac",
 }
 
+# Crossings that only the bias bench runs
+BIAS_ONLY = {"slow_cold_passives_low", "slow_hot_passives_low", "fast_cold_passives_high", "fast_hot_passives_high"}
+
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
 LOG_FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S*)")
 MORE = re.compile(r"\s+and (\d+) more$")
@@ -82,6 +85,15 @@ def crossings(path, root=ROOT):
     if not corners:
         raise ValueError(f"{path} defines no corner of its own")
     return corners
+
+
+def jobs(corners):
+    names = {corner["name"] for corner in corners}
+    unknown = BIAS_ONLY - names
+    if unknown:
+        raise ValueError(f"the crossings file lacks {', '.join(sorted(unknown))}")
+    return [(bench, corner["name"]) for bench in BENCHES.values() for corner in corners
+            if corner["name"] not in BIAS_ONLY or bench == BENCHES["anosdm_bias"]]
 
 
 # PARSING
@@ -267,7 +279,9 @@ def corner_words(corner):
     passives = "typical"
     if "res" in corner or "cap" in corner:
         passives = f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
-    return f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {passives} |"
+    benches = BENCHES["anosdm_bias"] if corner["name"] in BIAS_ONLY else "all"
+    return (f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {passives} "
+            f"| {benches} |")
 
 
 def table_text(text):
@@ -286,10 +300,12 @@ def render(corners, runs, results, state, cpu_s, wall_s, config=CONFIG):
         "The specification's ranges (1.62 to 1.98 V, -40 to 105 C) also allow the crossings below, "
         "so we run each block's shortest testbench once at each of them, outside CI, with "
         f"`signoff sim {config} BENCH --corner CROSSING`. "
+        "The bias block's current follows its resistor, so its testbench also runs with the passives "
+        "against the transistors at both ends of temperature. "
         "Every run uses one ngspice thread and its own run folder, with at most two runs at a time.",
         "",
-        "| Crossing | Process | Supply | Temperature | Passives |",
-        "|---|---|---|---|---|",
+        "| Crossing | Process | Supply | Temperature | Passives | Benches |",
+        "|---|---|---|---|---|---|",
         *[corner_words(corner) for corner in corners],
         "",
         f"This run was made on {state}. "
@@ -345,11 +361,11 @@ def main(argv=None):
     corners = crossings(args.config)
     rows = load_rows(args.config)
     state = tree_state(args.report)
-    jobs = [(bench, corner["name"]) for bench in BENCHES.values() for corner in corners]
+    planned = jobs(corners)
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        runs = list(pool.map(lambda job: simulate(args.config, *job, args.runs), jobs))
+        runs = list(pool.map(lambda job: simulate(args.config, *job, args.runs), planned))
     wall_s = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_s = usage.ru_utime + usage.ru_stime
