@@ -7,18 +7,20 @@ XM2a ncore vbn nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 XM2b ncore vbn nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2c ncore vbn nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2d ncore vbn nsrc vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRs nsrc vss vss sky130_fd_pr__res_high_po_0p35 L=17.5 $ 18 kohm, I Rs = Vov/2, set for 5.0 uA in the bias_supply run
+XRs nsrc vss vss sky130_fd_pr__res_high_po_0p35 L=17.3 $ 18 kohm, I Rs = Vov/2, set for 5.0 uA in the bias_supply run
 
 * core cascodes, gates set by the drop across Rn and Rp
-XM1c vbn vbnc n1 vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRn vbnc vbn vss sky130_fd_pr__res_high_po_0p35 L=50 $ I Rn = 0.25 V, Vds of M1 above Vdsat
-XM2n vbpc vbnc ncore vss sky130_fd_pr__nfet_01v8 W=12 L=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drain follows vdd, long L for gm ro
+* Both drops grow with the core current, which is highest hot with the resistors low. The low-Vt M1c and
+* the wide PMOS cascodes keep them small enough that every core cascode stays saturated at 1.62 V.
+XM1c vbn vbnc n1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt gives M1 its Vds from a small drop
+XRn vbnc vbn vss sky130_fd_pr__res_high_po_0p35 L=30 $ I Rn = 0.15 V, so vbnc leaves M4c its Vsd
+XM2n vbpc vbnc ncore vss sky130_fd_pr__nfet_01v8 W=36 L=3 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ standard Vt splits the headroom under vbpc with M2, long L for gm ro
 
-XRp vbp vbpc vss sky130_fd_pr__res_high_po_0p35 L=50 $ I Rp = 0.25 V, Vsd of M3 above Vdsat
-XM3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Vsg 0.60 V tt, 0.79 V ss cold at 5 uA
-XM3c vbp vbpc p3 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ L 3 keeps the mirror ratio within 0.2% over supply
+XRp vbp vbpc vss sky130_fd_pr__res_high_po_0p35 L=36 $ I Rp = 0.18 V, Vsd of M3 above Vdsat
+XM3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Vsg 0.61 V tt, 0.78 V ss cold at 5 uA
+XM3c vbp vbpc p3 vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ W/L 24 for a low Vdsat, so it stays saturated at ff and 105 C
 XM4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4c vbnc vbpc p4 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM4c vbnc vbpc p4 vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * START-UP
 * The long pull-up draws about 0.5 uA at typical. Once vbn rises MS2 holds kick low and MS3 is off.
@@ -32,22 +34,22 @@ XMA1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58
 XMA2 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA3 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA4 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA1c ib1 vbpc a1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMA2c ib1 vbpc a1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMA3c ib1 vbpc a1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMA4c ib1 vbpc a1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMA1c ib1 vbpc a1 vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ every cascode at the density of M4c
+XMA2c ib1 vbpc a1 vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMA3c ib1 vbpc a1 vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMA4c ib1 vbpc a1 vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * IB2 MIRROR, 2 UNITS OF 5 UA
 XMB1 b1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB2 b1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB1c ib2 vbpc b1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMB2c ib2 vbpc b1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMB1c ib2 vbpc b1 vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMB2c ib2 vbpc b1 vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * VBN2 REPLICA, 2 UNITS OF 5 UA
 XMR1 r1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMR2 r1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMR1c vbn2 vbpc r1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMR2c vbn2 vbpc r1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMR1c vbn2 vbpc r1 vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMR2c vbn2 vbpc r1 vdd sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
 XMRN vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA/um, as the second stages
 XCN2 vbn2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF
 
@@ -67,7 +69,7 @@ XCB vb01 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF
 * BUFFER OUTPUT BIAS
 * One weak-inversion diode sets the quiescent current of both pull-downs.
 XMO1 obp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=0.6 L=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ 0.56 uA at typical
-XMO1c vbo vbpc obp vdd sky130_fd_pr__pfet_01v8_lvt W=1.8 L=3 ad=0.52 as=0.52 pd=4.18 ps=4.18
+XMO1c vbo vbpc obp vdd sky130_fd_pr__pfet_01v8_lvt W=5.4 L=3 ad=1.57 as=1.57 pd=11.38 ps=11.38
 XMO2 vbo vbo vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L of the pull-downs, which it sets by width
 XCO vbo vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 0.2 pF against the pull-downs' gate kicks
 
