@@ -501,3 +501,9 @@ layout.
      - serious
      - As D4.
      - As D4.
+   * - B11
+     - At ss, 105 C with the passives low, M4c and M2n leave saturation at 1.62 V and the bias currents
+       move 2.97% over supply.
+     - serious
+     - Low-Vt M1c, smaller drops, wider PMOS cascodes.
+     - ``bias_supply_crossing`` in ``signoff/bias.toml``.

@@ -44,56 +44,61 @@ gives them in that order. Rows with mismatch samples run at typical only, as the
 
 ## Performance
 
-Every figure in this section comes from one run: `.ci/run` on a clean clone of commit de4b28c
-(29 min 48 s wall, 213 CPU-min), which ended SIGNOFF PASS on ota1 and SIGNOFF OPEN on anosdm. The
+Every figure in this section comes from one run: `.ci/run` on a clean clone of commit d3b6ca3
+(1 h 25 min wall, 607 CPU-min on 8 cores), which ended SIGNOFF PASS on ota1 and bias and SIGNOFF OPEN
+on anosdm. The
 source column says what was simulated. "Extracted" is the first OTA's extracted layout (capacitance
 only) with the other blocks as schematics with estimated wire loads. A model figure comes from the
 real-number model, fitted at that corner from block runs that hold the extracted first OTA.
 
 | Row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| dc_mean, -0.5 and +0.5 of full scale | at most 0.02 | 0.00 | 0.00 to 0.01 | 0.00 | transistors, extracted OTA1 |
+| dc_mean, -0.5 and +0.5 of full scale | at most 0.02 | 0.00 | 0.00 | 0.00 | transistors, extracted OTA1 |
 | dc_mean_mismatch, 4 samples | at most 0.02 | 0.00 to 0.01 | not run | not run | transistors, extracted OTA1 |
-| supply_current | at most 1.0 mA | 0.945 mA | not run | not run | transistors, extracted OTA1 |
+| supply_current | at most 1.0 mA | 0.948 mA | not run | not run | transistors, extracted OTA1 |
 | ota1_dc_gain | at least 62 dB | 89.3 dB | 87.5 dB | 89.0 dB | extracted |
 | ota1_phase_margin | at least 55 deg | 81.0 deg | 85.1 deg | 79.8 deg | extracted |
 | ota1_cm_phase_margin | at least 45 deg | 87.0 deg | 86.1 deg | 87.1 deg | extracted |
-| int1_settling, 0.05% | at most 60 ns | 35.5 ns | 44.1 ns | 22.6 ns | extracted OTA1 |
+| int1_settling, 0.05% | at most 60 ns | 35.5 ns | 44.3 ns | 23.1 ns | extracted OTA1 |
 | ota2_phase_margin | at least 55 deg | 86.1 deg | 92.3 deg | 84.7 deg | schematic |
 | ota2_cm_phase_margin | at least 45 deg | 84.7 deg | 83.8 deg | 84.5 deg | schematic |
-| bias_supply | at most 2% | 0.41% | 0.46% | 1.00% | schematic |
-| bias_startup, 1 us ramp | at most 10 us | 0.67 us | 0.86 us | 0.00 us | schematic |
-| model_sndr, -6 dBFS at 9.92 kHz, worst of 8 seeds | at least 72 dB | 72.12 dB | 71.98 dB, unmet | 72.29 dB | model |
-| model_agreement, -0.5 and +0.5 | at most 0.02 | 0.00 | 0.00 to 0.01 | 0.00 | model and transistors |
-| supply_spur (stretch), 20 mV at 30 kHz | at most -80 dBFS | -88.6 dBFS | -90.9 dBFS | -85.6 dBFS | model |
-| supply_spur_mismatch (stretch), 4 samples | at most -80 dBFS | -88.4 to -91.7 dBFS | not run | not run | model |
+| bias_supply | at most 2% | 0.37% | 0.49% | 0.32% | schematic |
+| bias_startup, 1 us ramp | at most 10 us | 1.23 us | 0.26 us | 1.93 us | schematic |
+| model_sndr, -6 dBFS at 9.92 kHz, worst of 8 seeds | at least 72 dB | 72.76 dB | 72.35 dB | 71.94 dB, unmet | model |
+| model_agreement, -0.5 and +0.5 | at most 0.02 | 0.00 | 0.00 | 0.00 | model and transistors |
+| supply_spur (stretch), 20 mV at 30 kHz | at most -80 dBFS | -89.1 dBFS | -90.2 dBFS | -86.9 dBFS | model |
+| supply_spur_mismatch (stretch), 4 samples | at most -80 dBFS | -89.3 to -90.5 dBFS | not run | not run | model |
 | input_noise (stretch), 470 Hz to 40 kHz | at most 40 uV | 23.6 uV | 16.5 uV | 29.1 uV | estimate from .noise, extracted OTA1 |
 | input_offset (stretch), mean +- 3 sigma, 16 samples | reported | -6.1 to +4.7 mV | not run | not run | extracted OTA1 |
 
-model_sndr is unmet at slow_cold by 0.02 dB in the worst of its eight noise seeds, which span 71.98 to
-73.76 dB there (mean 73.08 dB). It stands on `signoff/pending`.
+bias_supply at ss and 105 C with the passives low, the crossing where the bias core's cascodes have the
+least headroom, reads 0.38% in the same run (bias_supply_crossing in signoff/bias.toml, schematic).
+
+model_sndr is unmet at fast_hot by 0.06 dB in the worst of its eight noise seeds, which span 71.94 to
+73.32 dB there (mean 72.50 dB). Fits that differ by under 0.5% move single seeds by up to 0.5 dB. It
+stands on `signoff/pending`.
 
 The model bench prints more figures than its rows judge:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| largest in-band spur without ripple | -89.0 dBFS | -92.2 dBFS | -89.3 dBFS |
-| largest in-band spur with ripple (supply_spur) | -88.6 dBFS at 37.7 kHz | -90.9 dBFS at 38.7 kHz | -85.6 dBFS at 40.0 kHz |
-| level at the ripple's bin (30 kHz) | -95.5 dBFS | -100.9 dBFS | -96.0 dBFS |
-| largest sideband of the signal at 30 kHz +- 9.92 kHz | -87.1 dBFS | -92.7 dBFS | -85.8 dBFS |
+| largest in-band spur without ripple | -89.7 dBFS | -87.5 dBFS | -89.1 dBFS |
+| largest in-band spur with ripple (supply_spur) | -89.1 dBFS at 39.8 kHz | -90.2 dBFS at 38.4 kHz | -86.9 dBFS at 39.0 kHz |
+| level at the ripple's bin (30 kHz) | -101.0 dBFS | -100.7 dBFS | -94.0 dBFS |
+| largest sideband of the signal at 30 kHz +- 9.92 kHz | -88.9 dBFS | -98.1 dBFS | -91.6 dBFS |
 
-At typical and slow_cold the largest in-band spur with ripple lies near 38 kHz, where the shaped
-quantization noise is highest in the band, within 1.2 dB of the largest spur of the same tone without
-ripple. At fast_hot it is the signal's upper sideband at 39.9 kHz, 3.6 dB above the spur without
-ripple, so there supply_spur measures the ripple's mixing with the signal. The ripple's own bin stays
-7 to 10 dB below the largest spur. input_noise is an estimate from .noise of each phase, because
-ngspice has no periodic noise analysis, and the model's noise is drawn from the same estimate.
+With ripple, the largest in-band spur lies between 38.4 and 39.8 kHz at every corner, near the band
+edge where the shaped quantization noise is highest. It is 0.7 dB above the largest spur of the record
+without ripple at typical, 2.8 dB below it at slow_cold and 2.2 dB above it at fast_hot. The ripple's
+own bin stays 7 to 12 dB below the largest spur. input_noise is an estimate from .noise of each
+phase, because ngspice has no periodic noise analysis, and the model's noise is drawn from the same
+estimate.
 
 The project's own rows hold at every corner as well, among them the first integrator's largest swing
-(59.3, 50.1 and 35.4 ns against 60 ns), a1 within 0.46% and g within 0.46% of the kit's capacitor
+(59.2, 50.3 and 33.1 ns against 60 ns), a1 within 0.45% and g within 0.47% of the kit's capacitor
 equation, OTA1's output common-mode error (+1.4, +14.3 and -16.0 mV against +-20 mV), the hold-phase
 margins of both OTAs, the clock gaps, the quantizer and the DAC control. The held first integrator's
-differential error per volt of 30 kHz ripple is 3.5e-8 on vdd and 3.1e-7 on vss (extracted OTA1,
+differential error per volt of 30 kHz ripple is 3.5e-8 on vdd and 3.0e-7 on vss (extracted OTA1,
 typical, no mismatch, at most 4e-4).
 
 ## Curves
@@ -108,17 +113,17 @@ SNDR against input amplitude, model at the typical corner. The loop overloads ab
 ![SNDR against amplitude](datasheet/sndr_amplitude.png)
 
 SNDR over the 15 odd bins from 113 to 141 (8.8 to 11.0 kHz) at each corner, one noise seed. The worst
-bins are 72.0 dB at typical, 72.5 dB at slow_cold and 71.97 dB at fast_hot. The spread of about 1 dB
-comes from the single-bit loop's quantization noise, which the ideal loop shows as well (72.7 to
-74.2 dB), so the margin to 72 dB at the worst bin is small or absent at every corner.
+bins are 72.47 dB at typical, 72.26 dB at slow_cold and 72.46 dB at fast_hot. The spread of about
+1.5 dB comes from the single-bit loop's quantization noise, which the ideal loop shows as well (72.7 to
+74.2 dB), so the margin to 72 dB at the worst bin is small at every corner.
 
 ![SNDR over the input bins](datasheet/sndr_bins.png)
 
 The in-band spur against ripple frequency, 20 mV peak on vdd with the -6 dBFS signal present, for
-the typical fit and two mismatch-sample fits. The largest in-band spur mostly stays within 2 dB of the
-level that the record shows with no ripple (grey line, -89.0 dBFS), which is shaped quantization noise
-near the band edge. It rises to -85.1 dBFS with the typical fit at 15 kHz of ripple, and the level at
-the ripple's own bin reaches -90.2 dBFS. Every point stays under the -80 dBFS limit.
+the typical fit and two mismatch-sample fits. The largest in-band spur stays within 3.2 dB of the
+level that the record shows with no ripple (grey line, -89.7 dBFS), which is shaped quantization noise
+near the band edge. It rises to -86.5 dBFS with the first mismatch fit at 11.7 kHz of ripple, and the
+level at the ripple's own bin reaches -90.3 dBFS. Every point stays under the -80 dBFS limit.
 
 ![Supply ripple spur](datasheet/ripple_spur.png)
 
@@ -161,6 +166,6 @@ at the resolution, as the worst case, and the bench prints it as unresolved.
 
 ## Open items
 
-model_sndr is unmet at slow_cold (71.98 dB against 72 dB, worst of eight seeds), and the planted fault
+model_sndr is unmet at fast_hot (71.94 dB against 72 dB, worst of eight seeds), and the planted fault
 that it judges is open with it. The sinc3 decimator and the lower-noise bandwidth setting that the
 specification adds as later work are not built. All of these stand on `signoff/pending`.

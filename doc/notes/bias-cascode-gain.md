@@ -10,4 +10,4 @@ In the beta-multiplier core two cascodes see the whole supply change across thei
 
 ## Fix
 
-The PMOS cascodes were lengthened to W 24, L 3 and the NMOS cascode of the degenerated branch to W 12, L 3. The change is now 0.41% at typical, 0.46% at slow_cold and 1.00% at fast_hot (bias_supply, schematic).
+The PMOS cascodes were lengthened to W 24, L 3 and the NMOS cascode of the degenerated branch to W 12, L 3. The change was then 0.41% at typical, 0.46% at slow_cold and 1.00% at fast_hot (bias_supply, schematic). The cascodes were resized later for their headroom, as the note on the bias core cascodes out of saturation at ss, 105 C with the passives low describes.
